@@ -1,0 +1,36 @@
+klocompander pulse settling and overrange recovery
+* A 300 GeV pulse and a 1 GeV pulse 25 ns later, against the 1 GeV pulse alone, and a pulse
+* of 1.5 times full scale. Each shaped pulse is sin^2 over 20 ns, peaking 10 ns after it starts,
+* so the first has ended before the second starts and the inputs at its peak are the same.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include chain.spice
+.param vdd=1.8 first=1.0 second=0.003333
+Vdd VDD 0 {vdd}
+.func hump(start) {pow(sin(3.14159265 * (time - start) / 20n), 2) * u(time - start) * u(start + 20n - time)}
+Bsig SIG 0 V = {first} * hump(20n) + {second} * hump(45n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(sig)
+set curves = ( b a )
+set ranges = ( 0 1 )
+set cases = ( pair single over )
+set firsts = ( 1.0 0 1.5 )
+set seconds = ( 0.003333 0.003333 0 )
+foreach which 1 2
+  set curve = $curves[$which]
+  alterparam range=$ranges[$which]
+  foreach kind 1 2 3
+    set case = $cases[$kind]
+    alterparam first=$firsts[$kind]
+    alterparam second=$seconds[$kind]
+    reset
+    tran 0.05n 150n
+    wrdata pulse_{$curve}_{$case}.txt v(sig) v(outp) v(outn)
+    echo "pulse: curve $curve, $case done"
+  end
+end
+.endc
+.end

@@ -1,0 +1,94 @@
+"""Figures of each slice alone"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from transfer import ramp_part  # noqa: E402
+from wrdata import DataError, need, read  # noqa: E402
+
+UNIT_SIEMENS = 39.0625e-6
+GAINS = {16: 625e-6, 5: 195.3125e-6, 2: 78.125e-6, 1: 39.0625e-6}
+CLAMP_UA = {"b": {16: 11.02, 5: 17.29, 2: 27.15, 1: 25.4}, "a": {16: 26.04, 5: 15.10, 2: 14.32, 1: 25.4}}
+FULL_SCALE_V = 1.0
+GEV_PER_VOLT = 300.0
+
+
+def nominal_knee(curve, slice_gain):
+    """Input in volts where the slice clips, i_c (R_deg + 2/gm) = 2 i_c / G."""
+    return 2 * CLAMP_UA[curve][slice_gain] * 1e-6 / GAINS[slice_gain]
+
+
+def fit(sweep, current, low, high):
+    inside = (sweep >= low) & (sweep <= high)
+    if np.count_nonzero(inside) < 3:
+        raise DataError(f"fewer than three points between {low:.4g} and {high:.4g} V")
+    return np.polyfit(sweep[inside], current[inside], 1)
+
+
+def slice_figures(sweep, into_sump, into_sumn, curve, slice_gain):
+    """Gain error, knee, clip current, clipped residual and common-mode current of one slice."""
+    sweep = np.asarray(sweep)
+    difference = np.asarray(into_sumn) - np.asarray(into_sump)
+    knee = nominal_knee(curve, slice_gain)
+    linear = fit(sweep, difference, 0.1 * knee, 0.6 * knee)
+    found = {
+        "gain_err_pct": 100 * (linear[0] / GAINS[slice_gain] - 1),
+        "common_ua": 1e6 * (into_sump[0] + into_sumn[0]) / 2,
+    }
+    if knee < FULL_SCALE_V:
+        clipped = fit(sweep, difference, knee + 0.3 * (FULL_SCALE_V - knee), FULL_SCALE_V)
+        found["knee_gev"] = GEV_PER_VOLT * (clipped[1] - linear[1]) / (linear[0] - clipped[0])
+        found["clip_ua"] = 1e6 * np.polyval(clipped, FULL_SCALE_V) / 2
+        found["residual_pct"] = 100 * clipped[0] / UNIT_SIEMENS
+    return found
+
+
+def figures(records):
+    """records maps curve to (sweep, {slice gain: (into SUMP, into SUMN)})."""
+    found, residuals = {}, []
+    for curve, (sweep, slices) in records.items():
+        if sweep[0] > 1e-9 or sweep[-1] < FULL_SCALE_V:
+            raise DataError(f"curve {curve}: the sweep must run from 0 to at least full scale")
+        for slice_gain, (into_sump, into_sumn) in slices.items():
+            for name, value in slice_figures(sweep, into_sump, into_sumn, curve, slice_gain).items():
+                found[f"{name.rsplit('_', 1)[0]}_{slice_gain}{curve}_{name.rsplit('_', 1)[1]}"] = value
+                if name == "residual_pct":
+                    residuals.append(value)
+    if not residuals:
+        raise DataError("no slice clipped inside full scale")
+    found["residual_pct"] = max(residuals, key=abs)
+    return found
+
+
+def load(folder):
+    records = {}
+    for curve in "ba":
+        path = os.path.join(folder, f"slices_{curve}.txt")
+        vectors = read(path)
+        sweep, part = ramp_part(vectors, path)
+        records[curve] = (sweep[part], {gain: (need(vectors, f"i(vsp{gain})", path)[part], need(vectors, f"i(vsn{gain})", path)[part])
+                                        for gain in GAINS})
+    return records
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder with slices_a.txt and slices_b.txt")
+    args = parser.parse_args(argv)
+    try:
+        found = figures(load(args.dir))
+    except DataError as error:
+        print(f"error: {error}")
+        return 1
+    print(f"slices: records read from {args.dir}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

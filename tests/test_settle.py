@@ -1,0 +1,134 @@
+"""Settling, pulse and start-up tests"""
+
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import pulse  # noqa: E402
+import startup  # noqa: E402
+from settle import LSB, plateau, pulse_end, settle_time  # noqa: E402
+from wrdata import DataError  # noqa: E402
+
+
+def write(path, names, columns):
+    with open(path, "w") as stream:
+        stream.write(" " + " ".join(names) + "\n")
+        for row in zip(*columns):
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def trapezoid(time, start, height, edge=4e-9, top=10e-9):
+    return height * np.clip(np.minimum((time - start) / edge, (start + 2 * edge + top - time) / edge), 0, 1)
+
+
+class Settle(unittest.TestCase):
+    def test_exponential(self):
+        time = np.linspace(0, 1e-6, 100001)
+        value = 1 + 0.5 * np.exp(-np.maximum(time - 1e-7, 0) / 5e-8)
+        expected = 5e-8 * np.log(0.5 / 1e-3)
+        self.assertAlmostEqual(settle_time(time, value, 1.0, 1e-3, 1e-7), expected, delta=1e-10)
+
+    def test_undershoot_counts(self):
+        time = np.linspace(0, 1e-6, 10001)
+        value = np.where(time < 3e-7, -0.01, 0.0)
+        self.assertAlmostEqual(settle_time(time, value, 0.0, 1e-3, 1e-7), 2e-7, delta=2e-10)
+
+    def test_never_settles(self):
+        time = np.linspace(0, 1e-6, 101)
+        with self.assertRaises(DataError):
+            settle_time(time, np.full_like(time, 0.1), 0.0, 1e-3, 0)
+
+    def test_plateau_and_end(self):
+        time = np.linspace(0, 100e-9, 10001)
+        stimulus = trapezoid(time, 10e-9, 1.0) + trapezoid(time, 35e-9, 0.5)
+        self.assertAlmostEqual(plateau(time, stimulus)[1], 24e-9, delta=0.1e-9)
+        self.assertAlmostEqual(pulse_end(time, stimulus), 53e-9, delta=0.1e-9)
+
+
+class Pulse(unittest.TestCase):
+    def records(self, folder, tails, recovery=5e-9):
+        time = np.linspace(0, 150e-9, 3001)
+        for curve, tail in tails.items():
+            first, second = trapezoid(time, 20e-9, 1.0), trapezoid(time, 45e-9, 0.003333)
+            single = 0.75 * (second / 0.003333) * 0.03 - 0.75
+            # Tail of the first pulse, constant over the second pulse's top
+            pair = single + np.where(time > 40e-9, tail * LSB, 0)
+            over_in = trapezoid(time, 20e-9, 1.5)
+            end = 38e-9
+            over_out = -0.75 + np.where(time < end, over_in, 0.2 * np.exp(-np.maximum(time - end, 0) / recovery))
+            for case, stimulus, output in (("pair", first + second, pair), ("single", second, single), ("over", over_in, over_out)):
+                write(os.path.join(folder, f"pulse_{curve}_{case}.txt"), ["time", "v(sig)", "v(outp)", "v(outn)"],
+                      [time, stimulus, 0.9 + output / 2, 0.9 - output / 2])
+
+    def test_known_tail_and_recovery(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 2.0, "b": 2.0})
+            found = pulse.figures(folder)
+        self.assertAlmostEqual(found["settle_lsb"], 2.0, delta=0.01)
+        self.assertAlmostEqual(found["recover_ns"], 5 * np.log(0.2 / LSB), delta=0.1)
+
+    def test_worst_tail_both_orders(self):
+        for tails in ({"a": 3.0, "b": -4.0}, {"a": -4.0, "b": 3.0}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.records(folder, tails)
+                self.assertAlmostEqual(pulse.figures(folder)["settle_lsb"], -4.0, delta=0.01)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"b": 1.0})
+            with redirect_stdout(io.StringIO()) as out:
+                self.assertEqual(pulse.main(["--dir", folder]), 1)
+            self.assertIn("error:", out.getvalue())
+
+
+class Startup(unittest.TestCase):
+    NAMES = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(xdut.xcore.ibg)", "v(xdut.xcore.itail16)", "v(xdut.xcore.vcmref)"]
+
+    def records(self, folder, pedestal=-0.75, delay=3e-6, stuck=False):
+        write(os.path.join(folder, "startup_op.txt"), ["v(vdd)"] + self.NAMES[1:],
+              [[1.8], [1.8], [0.9 + pedestal / 2], [0.9 - pedestal / 2], [0.7], [0.6], [0.9]])
+        for ramp in (1e-6, 100e-6):
+            time = np.linspace(0, ramp + 30e-6, 20001)
+            supply = 1.8 * np.clip(time / ramp, 0, 1)
+            # Every signal reaches its final value delay after the ramp
+            reached = np.clip((time - ramp) / delay, 0, 1)
+            level = 0 if stuck else 1
+            columns = [time, supply, 0.9 + pedestal / 2 * reached * level, 0.9 - pedestal / 2 * reached * level,
+                       0.7 * reached * level, 0.6 * reached * level, 0.9 * reached * level]
+            write(os.path.join(folder, f"startup_{int(round(ramp * 1e6))}us.txt"), self.NAMES, columns)
+
+    def test_known_delay(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, delay=3e-6)
+            found = startup.figures(folder)
+        self.assertAlmostEqual(found["settle_us"], 3.0, delta=0.05)
+
+    def test_dead_circuit_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, stuck=True)
+            with self.assertRaises(DataError):
+                startup.figures(folder)
+
+    def test_wrong_working_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, pedestal=0.0)
+            with redirect_stdout(io.StringIO()) as out:
+                self.assertEqual(startup.main(["--dir", folder]), 1)
+            self.assertIn("not the working state", out.getvalue())
+
+    def test_missing_ramp_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder)
+            os.remove(os.path.join(folder, "startup_100us.txt"))
+            with self.assertRaises(DataError):
+                startup.figures(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

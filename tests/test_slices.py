@@ -1,0 +1,85 @@
+"""Slice figure tests"""
+
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import slices  # noqa: E402
+from wrdata import DataError  # noqa: E402
+
+
+def ideal_slice(sweep, curve, gain, scale=1.0, residual_pct=0.0, clamp_scale=1.0):
+    """Output currents of a slice that clips sharply, with a residual slope after its knee."""
+    clamp = slices.CLAMP_UA[curve][gain] * 1e-6 * clamp_scale
+    transconductance = slices.GAINS[gain] * scale
+    half = np.clip(transconductance * sweep / 2, -clamp, clamp)
+    knee = 2 * clamp / transconductance
+    half = half + np.where(sweep > knee, residual_pct / 100 * slices.UNIT_SIEMENS * (sweep - knee) / 2, 0)
+    return clamp - half, clamp + half
+
+
+def records(changes=None):
+    sweep = np.linspace(0, 1.3, 651)
+    found = {}
+    for curve in "ba":
+        found[curve] = (sweep, {gain: ideal_slice(sweep, curve, gain, **(changes or {}).get((curve, gain), {})) for gain in slices.GAINS})
+    return found
+
+
+class Known(unittest.TestCase):
+    def test_ideal(self):
+        found = slices.figures(records())
+        self.assertAlmostEqual(found["gain_err_16b_pct"], 0, delta=0.01)
+        self.assertAlmostEqual(found["knee_16b_gev"], 10.58, delta=0.05)
+        self.assertAlmostEqual(found["knee_2a_gev"], 110, delta=0.2)
+        self.assertAlmostEqual(found["clip_5a_ua"], 15.10, delta=0.01)
+        self.assertAlmostEqual(found["common_2b_ua"], 27.15, delta=0.01)
+        self.assertAlmostEqual(found["residual_pct"], 0, delta=1e-6)
+
+    def test_half_gain_and_residual(self):
+        found = slices.figures(records({("a", 5): {"scale": 0.5}, ("b", 16): {"residual_pct": 2.0}}))
+        self.assertAlmostEqual(found["gain_err_5a_pct"], -50, delta=0.1)
+        self.assertAlmostEqual(found["residual_16b_pct"], 2.0, delta=0.01)
+
+    def test_residual_sign(self):
+        found = slices.figures(records({("b", 2): {"residual_pct": -0.5}}))
+        self.assertAlmostEqual(found["residual_pct"], -0.5, delta=0.01)
+
+
+class Worst(unittest.TestCase):
+    def test_residual_both_orders(self):
+        for first, second in ((0.2, -0.7), (-0.7, 0.2)):
+            found = slices.figures(records({("a", 16): {"residual_pct": first}, ("b", 5): {"residual_pct": second}}))
+            self.assertAlmostEqual(found["residual_pct"], -0.7, delta=0.01)
+
+
+class Garbled(unittest.TestCase):
+    def test_short_sweep_fails(self):
+        sweep = np.linspace(0, 0.5, 101)
+        data = {"b": (sweep, {gain: ideal_slice(sweep, "b", gain) for gain in slices.GAINS})}
+        with self.assertRaises(DataError):
+            slices.figures(data)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with redirect_stdout(io.StringIO()) as out:
+                self.assertEqual(slices.main(["--dir", folder]), 1)
+            self.assertIn("error:", out.getvalue())
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for curve in "ba":
+                with open(os.path.join(folder, f"slices_{curve}.txt"), "w") as stream:
+                    stream.write(" v-sweep i(vsp16)\n 0 1e-5\n 1 1e-5\n")
+            with redirect_stdout(io.StringIO()):
+                self.assertEqual(slices.main(["--dir", folder]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

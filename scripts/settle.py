@@ -29,18 +29,6 @@ def settle_time(time, value, final, tolerance, start):
     return times[last] + share * (times[last + 1] - times[last]) - start
 
 
-def plateau(time, stimulus, share=0.99):
-    """(start, end) of the last stretch where the stimulus holds at least share of its peak."""
-    time, stimulus = np.asarray(time), np.asarray(stimulus)
-    peak = np.max(stimulus)
-    if peak <= 0:
-        raise DataError("the stimulus has no pulse")
-    high = np.nonzero(stimulus >= share * peak)[0]
-    breaks = np.nonzero(np.diff(high) > 1)[0]
-    first = high[breaks[-1] + 1] if len(breaks) else high[0]
-    return time[first], time[high[-1]]
-
-
 def pulse_end(time, stimulus, share=0.005):
     """Last time the stimulus is above share of its peak."""
     time, stimulus = np.asarray(time), np.asarray(stimulus)

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import pulse  # noqa: E402
 import startup  # noqa: E402
-from settle import LSB, plateau, pulse_end, settle_time  # noqa: E402
+from settle import LSB, pulse_end, settle_time  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 
@@ -44,17 +44,17 @@ class Settle(unittest.TestCase):
         with self.assertRaises(DataError):
             settle_time(time, np.full_like(time, 0.1), 0.0, 1e-3, 0)
 
-    def test_plateau_and_end(self):
+    def test_pulse_end(self):
         time = np.linspace(0, 100e-9, 10001)
         stimulus = trapezoid(time, 10e-9, 1.0) + trapezoid(time, 35e-9, 0.5)
-        self.assertAlmostEqual(plateau(time, stimulus)[1], 24e-9, delta=0.1e-9)
         self.assertAlmostEqual(pulse_end(time, stimulus), 53e-9, delta=0.1e-9)
 
 
 class Pulse(unittest.TestCase):
-    def records(self, folder, tails, recovery=5e-9):
+    def records(self, folder, tails, recoveries=None):
         time = np.linspace(0, 150e-9, 3001)
         for curve, tail in tails.items():
+            recovery = (recoveries or {}).get(curve, 5e-9)
             first, second = trapezoid(time, 20e-9, 1.0), trapezoid(time, 45e-9, 0.003333)
             single = 0.75 * (second / 0.003333) * 0.03 - 0.75
             # Tail of the first pulse, constant over the second pulse's top
@@ -79,6 +79,12 @@ class Pulse(unittest.TestCase):
                 self.records(folder, tails)
                 self.assertAlmostEqual(pulse.figures(folder)["settle_lsb"], -4.0, delta=0.01)
 
+    def test_slowest_recovery_both_orders(self):
+        for recoveries in ({"a": 4e-9, "b": 8e-9}, {"a": 8e-9, "b": 4e-9}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.records(folder, {"a": 0.0, "b": 0.0}, recoveries)
+                self.assertAlmostEqual(pulse.figures(folder)["recover_ns"], 8 * np.log(0.2 / LSB), delta=0.1)
+
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.records(folder, {"b": 1.0})
@@ -90,13 +96,14 @@ class Pulse(unittest.TestCase):
 class Startup(unittest.TestCase):
     NAMES = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(xdut.xcore.ibg)", "v(xdut.xcore.itail16)", "v(xdut.xcore.vcmref)"]
 
-    def records(self, folder, pedestal=-0.75, delay=3e-6, stuck=False):
+    def records(self, folder, pedestal=-0.75, delay=3e-6, stuck=False, delays=None):
         write(os.path.join(folder, "startup_op.txt"), ["v(vdd)"] + self.NAMES[1:],
               [[1.8], [1.8], [0.9 + pedestal / 2], [0.9 - pedestal / 2], [0.7], [0.6], [0.9]])
         for ramp in (1e-6, 100e-6):
             time = np.linspace(0, ramp + 30e-6, 20001)
             supply = 1.8 * np.clip(time / ramp, 0, 1)
             # Every signal reaches its final value delay after the ramp
+            delay = (delays or {}).get(ramp, delay)
             reached = np.clip((time - ramp) / delay, 0, 1)
             level = 0 if stuck else 1
             columns = [time, supply, 0.9 + pedestal / 2 * reached * level, 0.9 - pedestal / 2 * reached * level,
@@ -108,6 +115,12 @@ class Startup(unittest.TestCase):
             self.records(folder, delay=3e-6)
             found = startup.figures(folder)
         self.assertAlmostEqual(found["settle_us"], 3.0, delta=0.05)
+
+    def test_slower_ramp_both_orders(self):
+        for delays in ({1e-6: 2e-6, 100e-6: 6e-6}, {1e-6: 6e-6, 100e-6: 2e-6}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.records(folder, delays=delays)
+                self.assertAlmostEqual(startup.figures(folder)["settle_us"], 6.0, delta=0.1)
 
     def test_dead_circuit_fails(self):
         with tempfile.TemporaryDirectory() as folder:

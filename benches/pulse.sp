@@ -2,6 +2,7 @@ klocompander pulse settling and overrange recovery
 * A 300 GeV pulse and a 1 GeV pulse 25 ns later, against the 1 GeV pulse alone, and a pulse
 * of 1.5 times full scale. Each shaped pulse is sin^2 over 20 ns, peaking 10 ns after it starts,
 * so the first has ended before the second starts and the inputs at its peak are the same.
+* The fold nodes of every slice are kept to show how far a clipped side falls on the edge.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include chain.spice
 .param vdd=1.8 first=1.0 second=0.003333
@@ -14,6 +15,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sig)
++ v(xdut.xcore.xslices.xslice16.fp) v(xdut.xcore.xslices.xslice16.fn)
++ v(xdut.xcore.xslices.xslice5.fp) v(xdut.xcore.xslices.xslice5.fn)
++ v(xdut.xcore.xslices.xslice2.fp) v(xdut.xcore.xslices.xslice2.fn)
++ v(xdut.xcore.xslices.xslice1.fp) v(xdut.xcore.xslices.xslice1.fn)
 set curves = ( b a )
 set ranges = ( 0 1 )
 set cases = ( pair single over )
@@ -29,6 +34,10 @@ foreach which 1 2
     reset
     tran 0.05n 150n
     wrdata pulse_{$curve}_{$case}.txt v(sig) v(outp) v(outn)
++ v(xdut.xcore.xslices.xslice16.fp) v(xdut.xcore.xslices.xslice16.fn)
++ v(xdut.xcore.xslices.xslice5.fp) v(xdut.xcore.xslices.xslice5.fn)
++ v(xdut.xcore.xslices.xslice2.fp) v(xdut.xcore.xslices.xslice2.fn)
++ v(xdut.xcore.xslices.xslice1.fp) v(xdut.xcore.xslices.xslice1.fn)
     echo "pulse: curve $curve, $case done"
   end
 end

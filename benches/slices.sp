@@ -2,6 +2,8 @@ klocompander slices one at a time
 * Four copies of the slice array, each with one slice biased from the product's own kc_bias and
 * kc_bandgap and the others unbiased, with the summing nodes of each copy held at 0.9 V. Records
 * each slice's output currents up to 1.3 times full scale for its gain, knee and clipped residual.
+* Each copy has its own shaper, so that the input strings of the unbiased copies do not load the
+* pins of the biased one.
 * The input is a slow transient ramp, which keeps the references in their working state from
 * point to point; a DC sweep restarts Newton at each point.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -12,7 +14,10 @@ klocompander slices one at a time
 .param vdd=1.8 vcm=0.9 range=0
 Vdd VDD 0 {vdd}
 Vsig SIG 0 dc 0 pwl(0 0 30u 0 290u 1.3)
-xshaper SIG INP INN 0 kc_shaper vcm={vcm}
+xshaper16 SIG INP16 INN16 0 kc_shaper vcm={vcm}
+xshaper5 SIG INP5 INN5 0 kc_shaper vcm={vcm}
+xshaper2 SIG INP2 INN2 0 kc_shaper vcm={vcm}
+xshaper1 SIG INP1 INN1 0 kc_shaper vcm={vcm}
 xpins RANGE TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
 + TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0
 + kc_pins range={range} code16={trim16} code5={trim5} code2={trim2} code1={trim1}
@@ -27,18 +32,23 @@ Vamp IAMP 0 0.6
 Vcmfb ICMFB 0 0.6
 
 * One biased slice in each copy
-x16 INP INN SP16 SN16 ITAIL16 0 0 0 IC16 VDD VDD VDD NCASC
+x16 INP16 INN16 SP16 SN16 ITAIL16 0 0 0 IC16 VDD VDD VDD NCASC
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
 + TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0 kc_slices
-x5 INP INN SP5 SN5 0 ITAIL5 0 0 VDD IC5 VDD VDD NCASC
+x5 INP5 INN5 SP5 SN5 0 ITAIL5 0 0 VDD IC5 VDD VDD NCASC
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
 + TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0 kc_slices
-x2 INP INN SP2 SN2 0 0 ITAIL2 0 VDD VDD IC2 VDD NCASC
+x2 INP2 INN2 SP2 SN2 0 0 ITAIL2 0 VDD VDD IC2 VDD NCASC
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
 + TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0 kc_slices
-x1 INP INN SP1 SN1 0 0 0 ITAIL1 VDD VDD VDD IC1 NCASC
+x1 INP1 INN1 SP1 SN1 0 0 0 ITAIL1 VDD VDD VDD IC1 NCASC
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
 + TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0 kc_slices
+
+* One unit resistor at the degeneration's potential, read for G x R_unit
+Vru RB 0 0.8
+Iru 0 RU dc 10u
+XRU RU RB 0 sky130_fd_pr__res_high_po W=0.69 L=9.5 mult=1 m=1
 
 * Held summing nodes
 Vsp16 SP16 0 0.9
@@ -54,7 +64,7 @@ Vsn1 SN1 0 0.9
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sig) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1)
+save v(sig) v(ru) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1)
 set curves = ( b a )
 set ranges = ( 0 1 )
 foreach which 1 2
@@ -62,7 +72,7 @@ foreach which 1 2
   alterparam range=$ranges[$which]
   reset
   tran 0.2u 290u 0 0.2u
-  wrdata slices_{$curve}.txt v(sig) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1)
+  wrdata slices_{$curve}.txt v(sig) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1) v(ru)
   echo "slices: curve $curve done"
 end
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice: once before the first cut (R1 to R7 and the minor findings) and once by reading the plan against the specification (cases 1 to 4). The table keeps each fault that held for the plan, with the case that shows it, its severity, the fix, and the bench that now covers it with its present result. Results are from the schematic, run by ``signoff run signoff/klocompander.toml`` on 2026-12-20 with trim code 8 held, at the corners named.
+The plan was reviewed twice: once before the first cut (R1 to R7 and the minor findings) and once by reading the plan against the specification (cases 1 to 4). The table keeps each fault that held for the plan, with the case that shows it, its severity, the fix, and the bench that now covers it with its present result. Results are from the schematic, run by ``signoff run signoff/klocompander.toml`` on 2026-12-20 with the searched trim codes held, at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -18,43 +18,43 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Serious
      - Anti-parallel LVT PMOS catch devices between the fold nodes (a native catch conducted at balance), cascoded tails in slices 16 and 5, native cascodes on the input drains.
      - transfer (gain_seg2 to gain_seg4, span, adc_window), slices (slice_residual), pulse (pulse_settle)
-     - Open. Span 1.508 V at tt, window at least 35.1 mV. gain_seg4 +3.2 % at tt but +41.1 % at ff_hot; slice_residual 4.2 % at tt and 46.9 % at ff_hot, slice 2 of curve B; pulse_settle -110 LSB at tt, +119 LSB at ss_cold.
+     - Open. Span 1.504 V at tt, window at least 36.7 mV; gain_seg2 to gain_seg4 met at five corners (worst +3.57 % at ff_hot, segment 4). slice_residual 1.07 % at tt and 3.67 % at ff_hot, slice 2 of curve B; pulse_settle +20.4 LSB at tt, +49.1 LSB at ss_hot. The catch is now a native device (F1).
    * - R2
      - The break point is i_c plus the tail copy's error; with I_T/i_c up to 14.5, a 1 to 3 % short fold copy moves the knee 16 to 44 % early, which gain trim can't correct.
      - Serious
      - I_T/i_c at most 9; the fold copy taken from the tail's own master through cascoded mirrors, with a copy width per slice set at tt.
      - transfer (three knee energies per curve), slices (knee and clip current per slice), span, adc_window
-     - Knees at tt: 10.7, 53.8, 210.6 GeV (B) and 24.8, 46.9, 114.1 GeV (A). Span met at tt; adc_window met at all five corners. The knee tolerance over corners is not yet held to a row.
+     - Knees at tt: 10.7, 53.3, 208.5 GeV (B) and 24.8, 46.6, 112.4 GeV (A); the highest knee of curve A moves to 115.1 GeV at ff_hot. Span met at tt; adc_window met at all five corners. The knee tolerance over corners is not yet held to a row.
    * - R3
      - The native constant-gm core has no proper operating point when hot: a diode-connected core device sits in triode at ff and tt 85 C, and a start-up circuit can't tell a dead core from a live one.
      - Serious
      - Core devices at the slices' V_sb with both drains held by an amplifier (D1 regulated to D2 and to at least VS + 0.3 V), a re-arming core start-up detector; ff_hot is a locked corner.
      - gain rows and startup at five corners, stability_ref (loop bench), kc_bias block benches
-     - startup at most 4.65 us (ss_hot); stability_ref at least 61.1 deg (ss_hot). Gain rows still open at ss_hot and ff_hot. gm R is printed only by the block bench benches/block/kc_bias_dc.sp, not by a chain bench.
+     - startup at most 5.07 us (ss_cold); stability_ref at least 60.9 deg (ss_hot); gain rows met at all five corners. gm R is printed only by the block bench benches/block/kc_bias_dc.sp, not by a chain bench.
    * - R4
      - The summing amplifier's differential loop had 38 degrees at tt and 35 at ff_cold with its real load.
      - Serious
      - A 150 uA tail, a 0.7 pF Miller capacitor with a 2 kOhm nulling resistor built of separate resistor units, output stages sized for the second pole.
      - loop (stability_dm, with the slices, wires and 2 pF loads in place)
-     - Met: 66.8 deg at tt, 55.2 deg at ff_hot.
+     - Met with the class-AB amplifier: 67.7 deg at tt, 59.5 deg at ff_hot.
    * - R5
      - Nothing held the summing nodes at 0.9 V: one-sided sinks put them at 0.525 V, and trim codes moved them by about 50 mV.
      - Serious
      - Sinks of sum(i_c) / 0.947 plus and minus half the pedestal from kc_bias; trim by cross-steered cascode segments; an LVT NMOS input pair.
      - transfer (summing_cm, at trim codes 0, 8 and 15)
-     - Met: 0.892 V at tt, 0.874 to 0.924 V over the five corners.
+     - Met: 0.906 V at tt, 0.894 to 0.924 V over the five corners.
    * - R6
      - Low INN and overrange put the tails out of compliance: at 2x full scale every INN-side device cuts off and the amplifier and CMFB saturate, with no bounded recovery.
      - Serious
      - Wide tails for 0.15 V of headroom at INN = 0.35 V; NMOS pull-downs that keep the output stage alive when the input pair is cut off (the amplifier had a latched state with both outputs low).
      - transfer (input common mode 0.85, 0.9, 0.95 V), pulse (pulse_recover after a 1.5 times full-scale pulse)
-     - Open. The gain rows use the worst of the three input common modes. pulse_recover 53.7 ns at tt and 65.8 ns at ss_hot against 50 ns.
+     - Open. The gain rows use the worst of the three input common modes. pulse_recover 48.8 ns at tt and 61.2 ns at ss_hot against 50 ns.
    * - R7
      - The noise budget left out the current sources; they alone gave about 0.9 mV.
      - Serious
      - R_f = 10 kOhm with every slice, sink and pedestal current doubled.
      - noise (stretch row)
-     - Missed: 1452 uV at tt, 1595 uV at ff_hot against the 800 uV stretch goal; the sources are not yet broken down.
+     - Missed: 1514 uV at tt, 1672 uV at ff_hot against the 800 uV stretch goal (F5, V5).
    * - Minor 1
      - The break-point formula carried a stray factor of one half.
      - Minor
@@ -66,7 +66,7 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Minor
      - Budgeted at 120 MHz; the ac bench measures at 0.1 GeV and at half the first break.
      - ac (bandwidth)
-     - Met: 50.4 MHz at tt, 35.9 MHz at ss_hot.
+     - Met: 40.0 MHz at tt, 28.7 MHz at ss_hot.
    * - Minor 3
      - The clamp currents add up to the same total on both curves, so the sinks need no RANGE switch.
      - Minor
@@ -82,15 +82,15 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
    * - Case 1
      - Fast silicon at 85 C on the lowest supply, 1.71 V, leaves the fold nodes too little headroom, and the locked ff corners run only at 1.89 V.
      - Serious
-     - Not fixed yet. Project rows hold the four gain rows and the bandwidth at ff_hot and 1.71 V.
+     - The input cascode gate follows the input common mode (F2), and slice 1 takes its input through an attenuator (V2). Project rows hold the four gain rows, the headroom figures and the bandwidth at ff_hot and 1.71 V.
      - transfer and ac at ff_hot, vdd 1.71 (gain_seg1..4_ff_hot_1v71, bandwidth_ff_hot_1v71)
-     - Held for the plan. Open: -27.2, +25.2, -9.4 and +33.2 %; bandwidth met at 69.5 MHz.
+     - Held for the plan. Segments 1 to 3 met (-1.88, -0.68, -2.46 %); segment 4 open at +12.8 %, from slice 2's clipped residual; headroom of slices 16, 5 and 2 open (-0.068, -0.032, -0.051 V); bandwidth met at 48.6 MHz.
    * - Case 2
      - The ADC window leaves no room for mismatch: the pedestal's sigma shifts the whole curve, so a 3 sigma part clips below 300 GeV while every row passes.
      - Serious
      - Not built yet: pedestal-trim pins steering current between the two sinks. A project row holds the window in each of 30 mismatch samples.
      - window (adc_window_mismatch, 30 samples at tt)
-     - Held for the plan: 2.57 mV left in the worst of 30 samples at tt. Not yet run at the other corners; both are listed as pending.
+     - Held for the plan, and open: 2 of 30 samples at tt leave the window, the worst by 15.3 mV, because the span spreads from 1.478 to 1.550 V over the samples. Not yet run at the other corners; both are listed as pending.
    * - Case 3
      - A start-up measurement that takes the transient's own final value passes a chip whose core never starts.
      - Serious
@@ -103,3 +103,115 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Not built yet: nothing is drawn. The extracted slices and summing amplifier must go back into the chain for the trim search, transfer, ac and resolution benches.
      - none yet (listed as pending)
      - Not built yet.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and run at single corners, and the revised plan was read once more against the specification (V1 to V5). Each finding is kept below with its failing case, severity, fix and the bench that covers it. Present results are from the schematic, by ``signoff run signoff/klocompander.toml`` on 2026-12-20 with the searched trim codes held, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 12 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - F1
+     - The diode-connected LVT catch leaks at hot and fast corners: at ff_hot segment 1 read -12.9 %, and slice 2 of curve B kept 0.95 of a unit above its knee (segment 4 +41 %).
+     - Serious
+     - A native NMOS catch from the falling fold node to the other, its gate set from a replica of the output cascode less a drop on unit resistors, so that it turns on with the cascode's cut-off; its gate held by 1.8 pF.
+     - transfer (gain rows), slices (slice_residual, catch current), pulse (fold_drop)
+     - Segment 1 met at five corners (-1.02 % at ff_hot), segment 4 +3.57 % at ff_hot; slice_residual open at 3.67 % (slice 2, ff_hot); fold_drop open at 0.41 to 0.45 V; the catch current at balance is not yet printed by the slices bench.
+   * - F2
+     - The input cascode gate follows VDD: at ff, 85 C, 1.71 V and input common mode 0.95 V slice 16's input devices sit in triode and segment 1 read -27 %.
+     - Serious
+     - The gate follows the input common mode, sensed by unit-resistor strings from INP and INN, through a native follower and a matched native diode.
+     - transfer at ff_hot and 1.71 V (gain_seg1..4_ff_hot_1v71), headroom
+     - Segment 1 at ff_hot and 1.71 V reads -1.88 % (was -27 %). headroom_16 open: -0.027 V at ss_hot, -0.068 V at ff_hot and 1.71 V.
+   * - F3
+     - The summing amplifier slews on a 300 GeV pulse: the pair switches fully for about 10 ns and the output slews at 95 mV/ns per side, then rings.
+     - Serious
+     - A class-AB output stage and a degenerated LVT pair with about 0.3 V of overdrive, which stays linear on a full-scale 1 ns step.
+     - pulse (pulse_settle, pulse_recover), loop (stability_dm), benches/block/kc_sumamp_tran.sp
+     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench; stability_dm at least 59.5 deg. pulse_settle and pulse_recover open (+49.1 LSB and 61.2 ns at ss_hot).
+   * - F4
+     - Clipped fold nodes recover on i_c alone, 23 mV/ns, and the cascode-gate line with a 20 to 25 ns time constant.
+     - Serious
+     - Three times the current in the cascode-gate diode; a restore path for the fold nodes is not built yet.
+     - pulse (pulse_settle, pulse_recover)
+     - Open: the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +20.4 LSB at tt.
+   * - F5
+     - Noise is mostly the current sources: 1452 uV at tt, 80 % from tails, fold sources and sinks.
+     - Stretch
+     - None yet: the slices and sinks are not degenerated.
+     - noise (stretch row)
+     - Missed: 1514 uV at tt, 1672 uV at ff_hot.
+   * - F6
+     - Duplicate instance names in kc_slice (input devices and trim inverters).
+     - Minor
+     - The trim inverters are renamed MBN0..3 and MBP0..3.
+     - netlist of kc_slice; LVS once drawn
+     - Fixed.
+   * - F7
+     - kc_bias devices at the saturation edge: IBG copies 0.06 to 0.2 V in triode at every corner, core cascodes at V_DSAT at ff_hot.
+     - Minor
+     - The 0.42/16 um IBG copies take their cascode gate from a second line 0.4 V below the supply. The LVT core and its 0.42/2 and 0.42/4 um copies are unchanged.
+     - operating-point audit of kc_bias (lead run, outside CI)
+     - IBG copies at least 0.048 V above V_DSAT at ff_hot. The core and the 0.42/4 um copies stay -0.011 to +0.026 V from V_DSAT at ff_hot with V_DS of 0.18 to 0.2 V, in weak inversion; open.
+   * - F8
+     - The slices bench judged G in siemens, which hides the resistor drift (R_f 10.5 % low at ff_hot).
+     - Minor
+     - The slices bench measures the unit resistor at each corner and judges G times R_unit.
+     - slices
+     - Fixed. With the held codes every slice is within 1.5 % of its nominal G times R_unit at five corners except slice 2 at ff_cold (+2.09 %, curve B); the unit reads 4472 Ohm at ff_hot against 5000 Ohm at tt.
+   * - F9
+     - The summing-node common mode runs open loop, so a common-mode step of the slices converts to a few LSB of output.
+     - Minor
+     - None yet; the class-AB amplifier keeps its tails at 0.29 V with the summing nodes at 0.55 V.
+     - pulse (pulse_recover)
+     - Not isolated; pulse_recover 48.8 ns at tt, 61.2 ns at ss_hot.
+   * - F10
+     - The schematics are grids of devices joined by net labels, and kc_bias and kc_bandgap are written by scripts.
+     - Minor
+     - Not done yet: the wired redraw comes with the layout of the slices and the amplifier, and with the model for kc_bias and kc_bandgap.
+     - reading
+     - Open, listed as pending.
+   * - F11
+     - pulse_settle was read at the input's peak, where the output still rises steeply, so a sub-nanosecond shift read as 100 LSB.
+     - Minor
+     - Both records are read where the lone 1 GeV pulse's output peaks.
+     - pulse (pulse_settle)
+     - Fixed in the measurement; pulse_settle now reads +20.4 LSB at tt with the new amplifier and slices, and stays open.
+   * - V1
+     - A catch driven from its own terminals cannot be both quiet (3.4 nA at balance at ff_hot) and stiff (79 uA): it needs at least 0.31 V of fold-node drop.
+     - Serious
+     - The catch is budgeted 0.35 V of drop; a catch with gain is the alternative.
+     - pulse (fold_drop), slices (catch current at balance)
+     - fold_drop 0.41 to 0.45 V against the 0.35 V budget; open.
+   * - V2
+     - Slices 2 and 1 run out of stack at full scale at ss_hot, 1.71 V and input common mode 0.95 V.
+     - Serious
+     - Slices 2 and 1 have no native cascode and no fold cascode; slice 1 takes its input through an attenuator of unit resistors (half the swing, 0.8 of the common mode) with its degeneration halved.
+     - headroom (headroom_2, headroom_1 and their ff_hot 1.71 V rows), gain_seg3 and gain_seg4 at ss_hot and ff_hot 1.71 V
+     - headroom_1 met at five corners (0.056 V at ss_cold) and at ff_hot and 1.71 V (0.079 V); headroom_2 open (-0.008 V at ss_hot, -0.051 V at ff_hot and 1.71 V). gain_seg3 met (-2.29 % at ss_hot); gain_seg4 met at five corners but +12.8 % at ff_hot and 1.71 V, from slice 2's residual.
+   * - V3
+     - The ADC window budget overflowed: 69.5 mV against 50 mV.
+     - Serious
+     - One window sum with gain and knee drift at 1.5 % each after the tt trim, pedestal 10 mV after its trim; the pedestal trim is not built yet.
+     - transfer (adc_window), window (adc_window_mismatch)
+     - adc_window met at five corners (36.7 mV at ff_cold); the segment drift over corners reaches 2.3 % (segment 3) and 3.6 % (segment 4), over the 1.5 % aimed at; adc_window_mismatch open.
+   * - V4
+     - A class-AB output stage alone does not stop the slewing: a Miller first stage at gm/I of 11 slews at 0.14 V/ns at ss_cold.
+     - Serious
+     - A degenerated first stage with about 0.3 V of overdrive on split tails.
+     - benches/block/kc_sumamp_tran.sp at five corners, pulse
+     - Stage-1 rate on an overrange edge 0.26 to 0.30 V/ns at tt and ff, but 0.18 to 0.22 V/ns at ss_cold and ss_hot, where the pair does not switch fully; open.
+   * - V5
+     - Degeneration alone cannot reach the noise budget: 1.12 mV remains with the sinks and the tails of slices 16 and 5 noiseless.
+     - Stretch
+     - Smaller tails in slices 2 and 1 and a fold-source stack with room for a resistor; not built yet.
+     - noise (stretch row)
+     - Missed: 1514 uV at tt.

@@ -11,6 +11,9 @@ from transfer import ramp_part  # noqa: E402
 from wrdata import DataError, need, read  # noqa: E402
 
 UNIT_SIEMENS = 39.0625e-6
+UNIT_RESISTOR_NOMINAL = 5000.0
+UNIT_TEST_CURRENT = 10e-6
+UNIT_LOW_END = 0.8
 GAINS = {16: 625e-6, 5: 195.3125e-6, 2: 78.125e-6, 1: 39.0625e-6}
 CLAMP_UA = {"b": {16: 11.02, 5: 17.29, 2: 27.15, 1: 25.4}, "a": {16: 26.04, 5: 15.10, 2: 14.32, 1: 25.4}}
 FULL_SCALE_V = 1.0
@@ -29,14 +32,23 @@ def fit(sweep, current, low, high):
     return np.polyfit(sweep[inside], current[inside], 1)
 
 
-def slice_figures(sweep, into_sump, into_sumn, curve, slice_gain):
-    """Gain error, knee, clip current, clipped residual and common-mode current of one slice."""
+def unit_resistor(voltage):
+    """Ohms of the bench's unit resistor from its top node, 10 uA above 0.8 V."""
+    voltage = np.asarray(voltage, dtype=float)
+    ohms = (float(np.median(voltage)) - UNIT_LOW_END) / UNIT_TEST_CURRENT
+    if not 0.5 * UNIT_RESISTOR_NOMINAL < ohms < 2 * UNIT_RESISTOR_NOMINAL:
+        raise DataError(f"unit resistor reads {ohms:.4g} Ohm, not near {UNIT_RESISTOR_NOMINAL:.0f} Ohm")
+    return ohms
+
+
+def slice_figures(sweep, into_sump, into_sumn, curve, slice_gain, r_unit=UNIT_RESISTOR_NOMINAL):
+    """Gain error as G x R_unit, knee, clip current, clipped residual and common-mode current of one slice."""
     sweep = np.asarray(sweep)
     difference = np.asarray(into_sumn) - np.asarray(into_sump)
     knee = nominal_knee(curve, slice_gain)
     linear = fit(sweep, difference, 0.1 * knee, 0.6 * knee)
     found = {
-        "gain_err_pct": 100 * (linear[0] / GAINS[slice_gain] - 1),
+        "gain_err_pct": 100 * (linear[0] * r_unit / (GAINS[slice_gain] * UNIT_RESISTOR_NOMINAL) - 1),
         "common_ua": 1e6 * (into_sump[0] + into_sumn[0]) / 2,
     }
     if knee < FULL_SCALE_V:
@@ -48,13 +60,14 @@ def slice_figures(sweep, into_sump, into_sumn, curve, slice_gain):
 
 
 def figures(records):
-    """records maps curve to (sweep, {slice gain: (into SUMP, into SUMN)})."""
+    """records maps curve to (sweep, {slice gain: (into SUMP, into SUMN)}, unit resistor in ohms)."""
     found, residuals = {}, []
-    for curve, (sweep, slices) in records.items():
+    for curve, (sweep, slices, r_unit) in records.items():
+        found[f"r_unit_{curve}_ohm"] = r_unit
         if sweep[0] > 1e-9 or sweep[-1] < FULL_SCALE_V:
             raise DataError(f"curve {curve}: the sweep must run from 0 to at least full scale")
         for slice_gain, (into_sump, into_sumn) in slices.items():
-            for name, value in slice_figures(sweep, into_sump, into_sumn, curve, slice_gain).items():
+            for name, value in slice_figures(sweep, into_sump, into_sumn, curve, slice_gain, r_unit).items():
                 found[f"{name.rsplit('_', 1)[0]}_{slice_gain}{curve}_{name.rsplit('_', 1)[1]}"] = value
                 if name == "residual_pct":
                     residuals.append(value)
@@ -71,7 +84,8 @@ def load(folder):
         vectors = read(path)
         sweep, part = ramp_part(vectors, path)
         records[curve] = (sweep[part], {gain: (need(vectors, f"i(vsp{gain})", path)[part], need(vectors, f"i(vsn{gain})", path)[part])
-                                        for gain in GAINS})
+                                        for gain in GAINS},
+                           unit_resistor(need(vectors, "v(ru)", path)))
     return records
 
 

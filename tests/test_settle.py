@@ -51,20 +51,31 @@ class Settle(unittest.TestCase):
 
 
 class Pulse(unittest.TestCase):
-    def records(self, folder, tails, recoveries=None):
-        time = np.linspace(0, 150e-9, 3001)
+    FOLD_NAMES = [pulse.fold_node(gain, side) for gain in pulse.SLICES for side in "pn"]
+
+    def records(self, folder, tails, recoveries=None, drops=None, delay=0.0, shift=0.0):
+        """Synthetic records: sin^2 pulses as the bench makes them, the output delayed by delay,
+        the pair's second pulse a further shift late, and slice 16's FP falling by drops[curve]."""
+        time = np.linspace(0, 150e-9, 6001)
+
+        def hump(start):
+            phase = np.clip((time - start) / 20e-9, 0, 1)
+            return np.sin(np.pi * phase) ** 2
+
         for curve, tail in tails.items():
             recovery = (recoveries or {}).get(curve, 5e-9)
-            first, second = trapezoid(time, 20e-9, 1.0), trapezoid(time, 45e-9, 0.003333)
-            single = 0.75 * (second / 0.003333) * 0.03 - 0.75
-            # Tail of the first pulse, constant over the second pulse's top
-            pair = single + np.where(time > 40e-9, tail * LSB, 0)
-            over_in = trapezoid(time, 20e-9, 1.5)
-            end = 38e-9
+            first, second = hump(20e-9), 0.003333 * hump(45e-9)
+            single = 0.03 * hump(45e-9 + delay) - 0.75
+            # Tail of the first pulse, constant over the second pulse
+            pair = 0.03 * hump(45e-9 + delay + shift) - 0.75 + np.where(time > 40e-9, tail * LSB, 0)
+            over_in = 1.5 * hump(20e-9)
+            end = pulse_end(time, over_in)
             over_out = -0.75 + np.where(time < end, over_in, 0.2 * np.exp(-np.maximum(time - end, 0) / recovery))
+            folds = [np.full_like(time, 1.3) for _ in self.FOLD_NAMES]
+            folds[0] = 1.3 - (drops or {}).get(curve, 0.1) * first
             for case, stimulus, output in (("pair", first + second, pair), ("single", second, single), ("over", over_in, over_out)):
-                write(os.path.join(folder, f"pulse_{curve}_{case}.txt"), ["time", "v(sig)", "v(outp)", "v(outn)"],
-                      [time, stimulus, 0.9 + output / 2, 0.9 - output / 2])
+                write(os.path.join(folder, f"pulse_{curve}_{case}.txt"), ["time", "v(sig)", "v(outp)", "v(outn)"] + self.FOLD_NAMES,
+                      [time, stimulus, 0.9 + output / 2, 0.9 - output / 2] + folds)
 
     def test_known_tail_and_recovery(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -72,6 +83,15 @@ class Pulse(unittest.TestCase):
             found = pulse.figures(folder)
         self.assertAlmostEqual(found["settle_lsb"], 2.0, delta=0.01)
         self.assertAlmostEqual(found["recover_ns"], 5 * np.log(0.2 / LSB), delta=0.1)
+
+    def test_read_at_the_output_peak(self):
+        # A 6 ns output delay and a 0.5 ns later pair: at the output's peak the shift costs
+        # 0.03 V (pi 0.5 / 20)^2, 0.12 LSB; at the input's peak it would cost about 11 LSB.
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 2.0, "b": 2.0}, delay=6e-9, shift=0.5e-9)
+            found = pulse.figures(folder)
+        expected = 2.0 - 0.03 * (np.pi * 0.5 / 20) ** 2 / LSB
+        self.assertAlmostEqual(found["settle_lsb"], expected, delta=0.03)
 
     def test_worst_tail_both_orders(self):
         for tails in ({"a": 3.0, "b": -4.0}, {"a": -4.0, "b": 3.0}):
@@ -84,6 +104,26 @@ class Pulse(unittest.TestCase):
             with tempfile.TemporaryDirectory() as folder:
                 self.records(folder, {"a": 0.0, "b": 0.0}, recoveries)
                 self.assertAlmostEqual(pulse.figures(folder)["recover_ns"], 8 * np.log(0.2 / LSB), delta=0.1)
+
+    def test_deepest_fold_drop_both_orders(self):
+        for drops in ({"a": 0.2, "b": 0.45}, {"a": 0.45, "b": 0.2}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.records(folder, {"a": 0.0, "b": 0.0}, drops=drops)
+                found = pulse.figures(folder)
+            self.assertAlmostEqual(found["fold_drop_v"], 0.45, delta=1e-3)
+            self.assertAlmostEqual(found["fold_drop_16_v"], 0.45, delta=1e-3)
+            self.assertAlmostEqual(found["fold_drop_5_v"], 0.0, delta=1e-6)
+
+    def test_missing_fold_node_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 0.0, "b": 0.0})
+            path = os.path.join(folder, "pulse_a_pair.txt")
+            with open(path) as stream:
+                lines = stream.readlines()
+            with open(path, "w") as stream:
+                stream.writelines(" ".join(line.split()[:-1]) + "\n" for line in lines)
+            with self.assertRaises(DataError):
+                pulse.figures(folder)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -24,12 +24,20 @@ def ideal_slice(sweep, curve, gain, scale=1.0, residual_pct=0.0, clamp_scale=1.0
     return clamp - half, clamp + half
 
 
-def records(changes=None):
+def records(changes=None, r_unit=slices.UNIT_RESISTOR_NOMINAL):
     sweep = np.linspace(0, 1.3, 651)
     found = {}
     for curve in "ba":
-        found[curve] = (sweep, {gain: ideal_slice(sweep, curve, gain, **(changes or {}).get((curve, gain), {})) for gain in slices.GAINS})
+        found[curve] = (sweep, {gain: ideal_slice(sweep, curve, gain, **(changes or {}).get((curve, gain), {})) for gain in slices.GAINS}, r_unit)
     return found
+
+
+def write_records(folder, unit_volts):
+    """Ideal records in wrdata's form, with the unit resistor's top node at unit_volts."""
+    for curve, (sweep, currents, _) in records().items():
+        names = ["time", "v(sig)"] + [f"i(vs{side}{gain})" for gain in slices.GAINS for side in "pn"] + ["v(ru)"]
+        columns = [sweep, sweep] + [currents[gain][index] for gain in slices.GAINS for index in (0, 1)] + [np.full_like(sweep, unit_volts)]
+        np.savetxt(os.path.join(folder, f"slices_{curve}.txt"), np.column_stack(columns), header=" ".join(names), comments="")
 
 
 class Known(unittest.TestCase):
@@ -47,6 +55,22 @@ class Known(unittest.TestCase):
         self.assertAlmostEqual(found["gain_err_5a_pct"], -50, delta=0.1)
         self.assertAlmostEqual(found["residual_16b_pct"], 2.0, delta=0.01)
 
+    def test_gain_times_unit_resistor(self):
+        # 10% low resistors with 1/0.9 times the siemens read as nominal; the same siemens on nominal resistors do not
+        low = slices.figures(records({("b", 16): {"scale": 1 / 0.9}}, r_unit=4500.0))
+        self.assertAlmostEqual(low["gain_err_16b_pct"], 0, delta=0.02)
+        self.assertAlmostEqual(low["gain_err_5b_pct"], -10, delta=0.02)
+        self.assertAlmostEqual(low["r_unit_b_ohm"], 4500.0)
+        nominal = slices.figures(records({("b", 16): {"scale": 1 / 0.9}}))
+        self.assertAlmostEqual(nominal["gain_err_16b_pct"], 11.11, delta=0.02)
+
+    def test_unit_resistor_from_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_records(folder, 0.8 + 10e-6 * 5500)
+            found = slices.figures(slices.load(folder))
+        self.assertAlmostEqual(found["r_unit_a_ohm"], 5500, delta=0.01)
+        self.assertAlmostEqual(found["gain_err_2a_pct"], 10, delta=0.05)
+
     def test_residual_sign(self):
         found = slices.figures(records({("b", 2): {"residual_pct": -0.5}}))
         self.assertAlmostEqual(found["residual_pct"], -0.5, delta=0.01)
@@ -62,7 +86,7 @@ class Worst(unittest.TestCase):
 class Garbled(unittest.TestCase):
     def test_short_sweep_fails(self):
         sweep = np.linspace(0, 0.5, 101)
-        data = {"b": (sweep, {gain: ideal_slice(sweep, "b", gain) for gain in slices.GAINS})}
+        data = {"b": (sweep, {gain: ideal_slice(sweep, "b", gain) for gain in slices.GAINS}, slices.UNIT_RESISTOR_NOMINAL)}
         with self.assertRaises(DataError):
             slices.figures(data)
 
@@ -71,6 +95,24 @@ class Garbled(unittest.TestCase):
             with redirect_stdout(io.StringIO()) as out:
                 self.assertEqual(slices.main(["--dir", folder]), 1)
             self.assertIn("error:", out.getvalue())
+
+    def test_unit_resistor_out_of_range_fails(self):
+        for volts in (0.8, 0.8 - 10e-6 * 5000, 0.8 + 10e-6 * 50000):
+            with tempfile.TemporaryDirectory() as folder:
+                write_records(folder, volts)
+                with self.assertRaises(DataError):
+                    slices.figures(slices.load(folder))
+
+    def test_missing_unit_resistor_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_records(folder, 0.85)
+            for curve in "ba":
+                path = os.path.join(folder, f"slices_{curve}.txt")
+                lines = open(path).read().splitlines()
+                with open(path, "w") as stream:
+                    stream.write("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+            with redirect_stdout(io.StringIO()):
+                self.assertEqual(slices.main(["--dir", folder]), 1)
 
     def test_missing_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -37,9 +37,9 @@ N 20 -300 90 -300 {lab=VSS}
 C {lab_pin.sym} 90 -300 0 1 {name=l11 lab=VSS}
 T {ICMFB diode, 10 uA: same unit as the
 amplifier's bias diode} -60 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MCT
+C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MCTP
 L=1
-W=70
+W=50
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,15 +51,52 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 -80 20 -110 {lab=CT}
-C {lab_pin.sym} 20 -110 0 1 {name=l12 lab=CT}
+N 20 -80 20 -110 {lab=CTP}
+C {lab_pin.sym} 20 -110 0 1 {name=l12 lab=CTP}
 C {lab_pin.sym} -20 -50 0 0 {name=l13 lab=ICMFB}
 N 20 -20 20 10 {lab=VSS}
 C {lab_pin.sym} 20 10 0 1 {name=l14 lab=VSS}
 N 20 -50 90 -50 {lab=VSS}
 C {lab_pin.sym} 90 -50 0 1 {name=l15 lab=VSS}
-T {Tail 70 uA: half of it in MD1 keeps the CMC
-pole well above the CM crossover} -60 25 0 0 0.2 0.2 {}
+T {Tail 50 uA per side: MD1 at 50 uA keeps the
+CMC pole well above the CM crossover} -60 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MCTN
+L=1
+W=50
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 20 170 20 140 {lab=CTN}
+C {lab_pin.sym} 20 140 0 1 {name=lt12 lab=CTN}
+C {lab_pin.sym} -20 200 0 0 {name=lt13 lab=ICMFB}
+N 20 230 20 260 {lab=VSS}
+C {lab_pin.sym} 20 260 0 1 {name=lt14 lab=VSS}
+N 20 200 90 200 {lab=VSS}
+C {lab_pin.sym} 90 200 0 1 {name=lt15 lab=VSS}
+T {Twin of MCTP} -60 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 450 0 0 {name=RCD[0:0]
+L=9.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+N 0 420 0 390 {lab=CTP}
+C {lab_pin.sym} 0 390 0 1 {name=lr1 lab=CTP}
+N 0 480 0 510 {lab=CTN}
+C {lab_pin.sym} 0 510 0 1 {name=lr2 lab=CTN}
+C {lab_pin.sym} -20 450 0 0 {name=lr3 lab=VSS}
+T {Degeneration 5 kOhm between the split tails:
+the amplifier's Miller capacitors are smaller,
+so the pair transconductance is cut to hold
+the CM crossover} -60 525 0 0 0.2 0.2 {}
 T {Sense and pair} 500 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 -300 0 0 {name=RSP[19:0]
 L=9.5
@@ -101,7 +138,7 @@ C {lab_pin.sym} 500 510 0 1 {name=l25 lab=OUTN}
 T {Twin of CSP} 440 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=MC1
 L=0.5
-W=6
+W=8.6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,15 +153,15 @@ spiceprefix=X
 N 1020 -330 1020 -360 {lab=CMC}
 C {lab_pin.sym} 1020 -360 0 1 {name=l26 lab=CMC}
 C {lab_pin.sym} 980 -300 0 0 {name=l27 lab=VS}
-N 1020 -270 1020 -240 {lab=CT}
-C {lab_pin.sym} 1020 -240 0 1 {name=l28 lab=CT}
+N 1020 -270 1020 -240 {lab=CTP}
+C {lab_pin.sym} 1020 -240 0 1 {name=l28 lab=CTP}
 N 1020 -300 1090 -300 {lab=VSS}
 C {lab_pin.sym} 1090 -300 0 1 {name=l29 lab=VSS}
-T {LVT pair at 34 uA per side: gm sets the CM
-loop crossover near 80 MHz} 940 -225 0 0 0.2 0.2 {}
+T {LVT pair at 50 uA per side: with RCD the CM
+loop crosses over near 75 MHz at tt} 940 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -50 0 0 {name=MC2
 L=0.5
-W=6
+W=8.6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,15 +176,15 @@ spiceprefix=X
 N 1020 -80 1020 -110 {lab=DR}
 C {lab_pin.sym} 1020 -110 0 1 {name=l30 lab=DR}
 C {lab_pin.sym} 980 -50 0 0 {name=l31 lab=VCMREF}
-N 1020 -20 1020 10 {lab=CT}
-C {lab_pin.sym} 1020 10 0 1 {name=l32 lab=CT}
+N 1020 -20 1020 10 {lab=CTN}
+C {lab_pin.sym} 1020 10 0 1 {name=l32 lab=CTN}
 N 1020 -50 1090 -50 {lab=VSS}
 C {lab_pin.sym} 1090 -50 0 1 {name=l33 lab=VSS}
 T {Twin of MC1} 940 25 0 0 0.2 0.2 {}
 T {Loads} 1500 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MD1
 L=0.7
-W=11.3
+W=16.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,12 +203,12 @@ N 1520 -270 1520 -240 {lab=CMC}
 C {lab_pin.sym} 1520 -240 0 1 {name=l36 lab=CMC}
 N 1520 -300 1590 -300 {lab=VDD}
 C {lab_pin.sym} 1590 -300 0 1 {name=l37 lab=VDD}
-T {CMC diode, 34 uA: ML2 in the amplifier is 2.5
-times this device, so the pair balances at
-VOCM = VCMREF} 1440 -225 0 0 0.2 0.2 {}
+T {CMC diode, 50 uA: ML2 in the amplifier is 1.74
+times this device and carries 80 uA, so the
+pair balances at VOCM = VCMREF} 1440 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -50 0 0 {name=MD2
 L=0.7
-W=11.3
+W=16.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -110,6 +110,14 @@ foreach dval 0 37.5u 75u
     meas ac ph_cm find pcm when mcm=0
     let pm_dm = 180+ph_dm
     let pm_cm = 180+ph_cm
+
+    * fold a phase that has wrapped once back into the margin
+    if pm_dm > 360
+      let pm_dm = pm_dm-360
+    end
+    if pm_cm > 360
+      let pm_cm = pm_cm-360
+    end
     echo "case d=$dval csum=$cval vod=$s_vod vocm=$s_vocm dm: T0=$&dc_dm dB fc=$&fc_dm pm=$&pm_dm cm: T0=$&dc_cm dB fc=$&fc_cm pm=$&pm_cm"
     set p_case = $curplot
     setplot $p_res

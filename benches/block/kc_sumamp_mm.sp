@@ -35,6 +35,7 @@ setplot new
 set p_res = $curplot
 let vod_all = vector(30)
 let vocm_all = vector(30)
+let iq_all = vector(30)
 let run = 0
 while run < 30
   let seed = run+1
@@ -43,19 +44,26 @@ while run < 30
   op
   let vod = v(outp)-v(outn)
   let vocm = (v(outp)+v(outn))/2
+  let iq = (@m.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])/2
   set p_case = $curplot
   setplot $p_res
   let y_vod = {$p_case}.vod
   let y_vocm = {$p_case}.vocm
+  let y_iq = {$p_case}.iq
+  let iq_all[run] = y_iq
   let vod_all[run] = y_vod
   let vocm_all[run] = y_vocm
-  echo "sample $&run vod=$&y_vod vocm=$&y_vocm"
+  echo "sample $&run vod=$&y_vod vocm=$&y_vocm iq=$&y_iq"
   let run = run+1
 end
 let vod_mean = mean(vod_all)
 let vod_sigma = sqrt(mean((vod_all-vod_mean)^2))
 let vocm_mean = mean(vocm_all)
 let vocm_sigma = sqrt(mean((vocm_all-vocm_mean)^2))
+* output stage idle current over the samples
+let iq_min = vecmin(iq_all)
+let iq_max = vecmax(iq_all)
+echo "output stage quiescent iq_min=$&iq_min iq_max=$&iq_max"
 echo "offset vod_mean=$&vod_mean vod_sigma=$&vod_sigma vocm_mean=$&vocm_mean vocm_sigma=$&vocm_sigma"
 .endc
 .end

@@ -34,6 +34,8 @@ cload_n outn 0 2p
 
 .control
 set num_threads=1
+save outp outn sump sumn xamp.zp xamp.zn xamp.d1p xamp.d1n
+save @m.xamp.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xamp.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.05n 420n
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2
@@ -52,8 +54,46 @@ meas tran cm_max max vocm from=20n to=215n
 meas tran cm_min min vocm from=20n to=215n
 meas tran cm_ov_max max vocm from=220n to=415n
 meas tran cm_ov_min min vocm from=220n to=415n
+
+* output slew per side on the full-scale steps
+let dp = deriv(v(outp))
+let dn = deriv(v(outn))
+let dcp = deriv(v(xamp.zp)-v(outn))
+let dcn = deriv(v(xamp.zn)-v(outp))
+meas tran outp_rise max dp from=20n to=40n
+meas tran outn_fall min dn from=20n to=40n
+meas tran outp_fall min dp from=120n to=140n
+meas tran outn_rise max dn from=120n to=140n
+
+* rates on the overrange edges, where the pair is overdriven
+meas tran ov_outp_fall min dp from=220n to=240n
+meas tran ov_outn_rise max dn from=220n to=240n
+meas tran ov_outp_rise max dp from=260n to=280n
+meas tran ov_outn_fall min dn from=260n to=280n
+meas tran ov_ccp_max max dcp from=220n to=280n
+meas tran ov_ccp_min min dcp from=220n to=280n
+
+* stage 1 slew as the rate across the Miller capacitors
+meas tran ccp_max max dcp from=20n to=140n
+meas tran ccp_min min dcp from=20n to=140n
+meas tran ccn_max max dcn from=20n to=140n
+meas tran ccn_min min dcn from=20n to=140n
+
+* input pair: least share of the tail in either device, and the largest input difference
+let i1p = @m.xamp.xm1p.msky130_fd_pr__nfet_01v8_lvt[id]
+let i1n = @m.xamp.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]
+let share = (i1p+i1n-abs(i1p-i1n))/(2*(i1p+i1n))
+let vdiff = abs(v(sump)-v(sumn))
+meas tran share_step min share from=20n to=215n
+meas tran share_over min share from=220n to=415n
+meas tran vin_step max vdiff from=20n to=215n
+meas tran vin_over max vdiff from=220n to=415n
 echo "step v_full=$&v_full v_zero=$&v_zero settle_up_s=$&settle_up settle_down_s=$&settle_down"
 echo "step vocm from $&cm_min to $&cm_max"
 echo "overrange recover_s=$&recover vocm from $&cm_ov_min to $&cm_ov_max"
+echo "slew_v_per_s outp_rise=$&outp_rise outp_fall=$&outp_fall outn_rise=$&outn_rise outn_fall=$&outn_fall"
+echo "overrange_slew_v_per_s outp_rise=$&ov_outp_rise outp_fall=$&ov_outp_fall outn_rise=$&ov_outn_rise outn_fall=$&ov_outn_fall miller_min=$&ov_ccp_min miller_max=$&ov_ccp_max"
+echo "miller_v_per_s ccp_min=$&ccp_min ccp_max=$&ccp_max ccn_min=$&ccn_min ccn_max=$&ccn_max"
+echo "pair least_share step=$&share_step over=$&share_over vin_max step=$&vin_step over=$&vin_over"
 .endc
 .end

@@ -71,8 +71,8 @@ class Bias:
         self.sheet.device("pfet_01v8_lvt", name, x, y, dict(S="VDD", G=gate, D=drain, B="VDD"),
                           note or f"{count} units", L=length, W=PMOS_W, mult=count)
 
-    def pcascode(self, name, x, y, source, drain, current, note="cascode at the VCP diode density"):
-        self.sheet.device("pfet_01v8_lvt", name, x, y, dict(S=source, G="VCP", D=drain, B="VDD"), note,
+    def pcascode(self, name, x, y, source, drain, current, note="cascode at the VCP diode density", gate="VCP"):
+        self.sheet.device("pfet_01v8_lvt", name, x, y, dict(S=source, G=gate, D=drain, B="VDD"), note,
                           L=CASCODE_L, W=round(CASCODE_DENSITY * current, 2))
 
 
@@ -135,10 +135,10 @@ def draw(sheet):
     bias.cascode("MNCTS", column(7), row(8), "PDS", "STS", 10)
     bias.pmos("MPDS", column(8), row(8), "PDSX", 80, "as MPDB: a node of its own keeps PDB fast", gate="PDS",
               length=REFERENCE_L)
-    bias.pcascode("MPCDS", column(8), row(9), "PDSX", "PDS", 10)
+    bias.pcascode("MPCDS", column(8), row(9), "PDSX", "PDS", 10, "cascode on the deep line VCQ", gate="VCQ")
     bias.pmos("MPSC", column(9), row(8), "PSCX", 240, "3 x MPDS: 30 uA into the SB diode bank", gate="PDS",
               length=REFERENCE_L)
-    bias.pcascode("MPCSC", column(9), row(9), "PSCX", "SB", 30)
+    bias.pcascode("MPCSC", column(9), row(9), "PSCX", "SB", 30, "as MPCDS", gate="VCQ")
 
     # Turnarounds and plain sinks
     sheet.heading(column(12), row(-1) + 40, "IBG turnarounds")
@@ -154,14 +154,16 @@ def draw(sheet):
     bias.pcascode("MPCDA", column(12), row(4), "PDAX", "PDA", 5)
     bias.pmos("MPDB", column(13), row(3), "PDBX", 80,
               "160 units of 0.42/16, 10 uA: strong inversion and area for the VCMREF copy", gate="PDB", length=REFERENCE_L)
-    bias.pcascode("MPCDB", column(13), row(4), "PDBX", "PDB", 10)
+    bias.pcascode("MPCDB", column(13), row(4), "PDBX", "PDB", 10, "as MPCDS", gate="VCQ")
     copies = [("CM", "VCMREF", 80, 10, "PDB", "matched to MPDB: sets VCMREF"),
               ("NC", "NCASC", 80, 10, "PDB", "as MPCM"),
               ("NI", "NCI", 40, 5, "PDA", None), ("FL", "FLOOR", 40, 5, "PDA", None)]
     for k, (tag, node, units, current, gate, note) in enumerate(copies):
         length = REFERENCE_L if gate == "PDB" else None
         bias.pmos(f"MP{tag}", column(14 + k), row(3), f"P{tag}X", units, note, gate=gate, length=length)
-        bias.pcascode(f"MPC{tag}", column(14 + k), row(4), f"P{tag}X", node, current)
+        line = "VCQ" if gate == "PDB" else "VCP"
+        bias.pcascode(f"MPC{tag}", column(14 + k), row(4), f"P{tag}X", node, current,
+                      "as MPCDS" if line == "VCQ" else "cascode at the VCP diode density", gate=line)
     sheet.chain("RCM", "VCMREF", "VSS", 18, column(12), row(5), "VCMREF = 10 uA x 18 units = 0.9 V", UNIT_RESISTOR)
     sheet.chain("RNC", "NCASC", "NCM", 5, column(12), row(6), "25 kOhm", UNIT_RESISTOR)
     sheet.device("nfet_01v8", "MNNC", column(18), row(6), dict(D="NCM", G="NCM", S="VSS", B="VSS"),
@@ -180,6 +182,11 @@ def draw(sheet):
     sheet.chain("RVP", "VDD", "VPM", 4, column(16), row(0), "20 kOhm x 10 uA: unit V_SD 0.2 V", UNIT_RESISTOR)
     sheet.device("pfet_01v8_lvt", "MPVP", column(16), row(2), dict(S="VPM", G="VCP", D="VCP", B="VDD"),
                  "at the cascode density", L=CASCODE_L, W=round(CASCODE_DENSITY * 10, 2))
+    # The 0.42/16 units run at 0.3 to 0.4 V of V_DSAT, so their cascodes sit on a deeper line.
+    sheet.chain("RVQ", "VDD", "VQM", 8, column(20), row(0), "40 kOhm x 10 uA: unit V_SD 0.4 V", UNIT_RESISTOR)
+    sheet.device("pfet_01v8_lvt", "MPVQ", column(20), row(2), dict(S="VQM", G="VCQ", D="VCQ", B="VDD"),
+                 "as MPVP", L=CASCODE_L, W=round(CASCODE_DENSITY * 10, 2))
+    bias.units("MNVQ", column(20), row(3), "VCQ", 180, "deep cascode bias, 10 uA")
 
     # Constant-gm core
     sheet.heading(column(0), row(9) + 40, "Constant-gm core, native devices at the slices V_SB and density")

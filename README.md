@@ -2,19 +2,20 @@
 
 klocompander is an analog block on SKY130 for a calorimeter readout. It folds a shaped pulse of 0.1 to 300 GeV into a 1.5 V differential span for a 10-bit ADC, along a piecewise-linear curve of four slopes (24, 8, 3 and 1 units). Four resistor-degenerated transconductance slices of gain 16, 5, 2 and 1 clip one after another; their currents add at the summing nodes of a fully differential transimpedance amplifier. RANGE selects one of two curves (A and B) by the slices' clip currents, and sixteen TRIM pins set each slice's gain in sixteen steps.
 
-This first cut is complete in transistors at schematic level. Nothing is drawn yet.
+The whole chain is in transistors at schematic level, with the trim codes found by a search at tt and held at every corner. Nothing is drawn yet.
 
 ```
                   RANGE        TRIM16..TRIM1 (4 bits each)
                     |               |
         +-----------v---------------v-------------+
 INP --->| kc_slices: kc_slice x16, x5, x2, x1     |
-INN --->|  native pairs, R_deg, fold and catch    |
+INN --->|  native pairs, R_deg, fold and catch,   |
+        |  input CM sense, slice 1 attenuator     |
         +--------------+---------------+----------+
                        | SUMP          | SUMN
                        v               v
         +-----------------------------------------+      +---------+
-        | kc_sumamp: two-stage, R_f 10 k, C_f     |----->| OUTP    |
+        | kc_sumamp: two-stage, class AB, R_f 10 k|----->| OUTP    |
         |            summing-node sinks           |----->| OUTN    |
         +-------------------^---------------------+      +---------+
                             | CMC                       2 pF each
@@ -29,40 +30,45 @@ INN --->|  native pairs, R_deg, fold and catch    |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout yet), run by `signoff run signoff/klocompander.toml` on 2026-12-20, with trim code 8 held in every slice. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples at tt. Rows marked open stand in signoff/pending.
+Every figure below comes from the schematic netlists (no layout yet), run by `signoff run signoff/klocompander.toml` on 2026-12-20, with the trim codes that the search found at tt (16: 8, 5: 9, 2: 9, 1: 7) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples at tt. Rows marked open stand in signoff/pending.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| gain_seg1 (24 units) | +-4 % | +0.57 % | -13.0 % ff_hot | open |
-| gain_seg2 (8 units) | +-4 % | -1.65 % | -9.83 % ff_hot | open |
-| gain_seg3 (3 units) | +-4 % | -1.94 % | -9.14 % ff_hot | open |
-| gain_seg4 (1 unit) | +-4 % | +3.20 % | +41.1 % ff_hot | open |
-| span | 1.47 to 1.53 V, tt | 1.508 V | | met |
-| adc_window | at least 0 mV | 38.8 mV | 35.1 mV ff_cold | met |
-| output_cm | 0.85 to 0.95 V | 0.893 V | 0.883 V ss_cold | met |
-| bandwidth | at least 25 MHz | 50.4 MHz | 35.9 MHz ss_hot | met |
-| pedestal, 30 samples | -0.80 to -0.70 V, tt | | -0.764 to -0.727 V | met |
-| power | at most 6 mW, tt | 4.00 mW | | met |
-| stability_dm | at least 45 deg | 66.8 deg | 55.2 deg ff_hot | met |
-| stability_cm | at least 45 deg | 57.3 deg | 49.7 deg ff_hot | met |
-| stability_ref | at least 45 deg | 62.2 deg | 61.1 deg ss_hot | met |
-| startup | at most 20 us | 3.24 us | 4.65 us ss_hot | met |
+| gain_seg1 (24 units) | +-4 % | +0.23 % | -1.02 % ff_hot | met |
+| gain_seg2 (8 units) | +-4 % | -0.17 % | +0.60 % ff_hot, -0.59 % ss_cold | met |
+| gain_seg3 (3 units) | +-4 % | -0.31 % | -2.29 % ss_hot | met |
+| gain_seg4 (1 unit) | +-4 % | +0.62 % | +3.57 % ff_hot | met |
+| span | 1.47 to 1.53 V, tt | 1.504 V | | met |
+| adc_window | at least 0 mV | 39.5 mV | 36.7 mV ff_cold | met |
+| output_cm | 0.85 to 0.95 V | 0.899 V | 0.913 V ff_hot | met |
+| bandwidth | at least 25 MHz | 40.0 MHz | 28.7 MHz ss_hot | met |
+| pedestal, 30 samples | -0.80 to -0.70 V, tt | | -0.759 to -0.723 V | met |
+| power | at most 6 mW, tt | 4.11 mW | | met |
+| stability_dm | at least 45 deg | 67.7 deg | 59.5 deg ff_hot | met |
+| stability_cm | at least 45 deg | 63.1 deg | 55.8 deg ff_hot | met |
+| stability_ref | at least 45 deg | 62.0 deg | 60.9 deg ss_hot | met |
+| startup | at most 20 us | 4.03 us | 5.07 us ss_cold | met |
 | resolution_a, resolution_b, model_agreement | | | | open: no model yet |
-| noise (stretch) | at most 800 uV | 1452 uV | 1595 uV ff_hot | missed, stretch |
+| noise (stretch) | at most 800 uV | 1514 uV | 1672 uV ff_hot | missed, stretch |
 
 Rows of the project's own:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| pulse_settle | +-1 LSB | -110 LSB | +119 LSB ss_cold | open |
-| pulse_recover | at most 50 ns | 53.7 ns | 65.8 ns ss_hot | open |
-| summing_cm | 0.8 to 1.0 V | 0.892 V | 0.874 V ss_cold | met |
-| slice_residual | +-0.3 % | 4.20 % | 46.9 % ff_hot | open |
-| adc_window_mismatch, 30 samples | at least 0 mV | | 2.57 mV | met |
-| gain_seg1..4 at ff, 85 C, 1.71 V | +-4 % | | -27.2, +25.2, -9.4, +33.2 % | open |
-| bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 69.5 MHz | met |
+| trim_codes (held codes that differ from the search) | 0 | 0 | | met |
+| headroom_16, headroom_5, headroom_2 (V_DS - V_DSAT up to the knee) | at least 0.05 V | -0.012, 0.025, 0.067 V | -0.027 V ss_hot, 0.004 V ss_cold, -0.008 V ss_hot | open |
+| headroom_1 (to 300 GeV) | at least 0.05 V | 0.069 V | 0.056 V ss_cold | met |
+| fold_drop (fold node on a 300 GeV pulse) | at most 0.35 V | 0.441 V | 0.448 V ss_cold | open |
+| pulse_settle | +-1 LSB | +20.4 LSB | +49.1 LSB ss_hot | open |
+| pulse_recover | at most 50 ns | 48.8 ns | 61.2 ns ss_hot | open |
+| summing_cm | 0.8 to 1.0 V | 0.906 V | 0.924 V ff_hot | met |
+| slice_residual | +-0.3 % | 1.07 % | 3.67 % ff_hot | open |
+| adc_window_mismatch, 30 samples | at least 0 mV | | -15.3 mV (2 of 30 outside) | open |
+| gain_seg1..4 at ff, 85 C, 1.71 V | +-4 % | | -1.88, -0.68, -2.46, +12.8 % | segment 4 open |
+| headroom_16, _5, _2, _1 at ff, 85 C, 1.71 V | at least 0.05 V | | -0.068, -0.032, -0.051, 0.079 V | open but slice 1 |
+| bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 48.6 MHz | met |
 
-The same run's knees at tt lie at 10.7, 53.8 and 210.6 GeV on curve B and at 24.8, 46.9 and 114.1 GeV on curve A.
+The same run's knees at tt lie at 10.7, 53.3 and 208.5 GeV on curve B and at 24.8, 46.6 and 112.4 GeV on curve A.
 
 ![Transfer curves at tt](doc/transfer.png)
 
@@ -93,6 +99,8 @@ make test    # unit tests of the measurement scripts
 
 `make sim` runs the transfer bench at tt, prints each curve's slopes and knees, and writes doc/transfer.png. `make signoff` runs `signoff run` on each configuration in signoff/.
 
+The held trim codes in benches/trim.spice come from the trim search. It simulates the chain at tt with every slice at codes 4, 8 and 12, fits each slice's gain against its code, and picks the codes, slice 1 first, that minimise the larger of the two curves' errors on each segment. After any change to the slices or the summing amplifier, run `build/venv/bin/python scripts/trim.py --write` to write the file again; the sign-off row trim_codes fails while the file and the search disagree.
+
 ## Sign-off
 
 `signoff` is a required tool: it judges every row of the specification at every corner, from the benches in benches/. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its measured figure and the reason; .ci/run prints that list.
@@ -103,6 +111,7 @@ make test    # unit tests of the measurement scripts
 |---|---|
 | xschem/ | leaf schematics and symbols: kc_slice, kc_slices, kc_sumamp, kc_cmfb, kc_bias, kc_bandgap |
 | xschem/draw/ | scripts that draw kc_bias and kc_bandgap |
+| benches/trim.spice | the held trim codes, written by scripts/trim.py |
 | spice/klocompander.spice | the top level |
 | benches/ | ngspice decks: one per bench, the chain with its shaper and loads, the held trim codes, and block benches in benches/block |
 | scripts/ | measurements that read the benches' data |

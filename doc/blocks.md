@@ -19,6 +19,7 @@ One resistor-degenerated transconductance slice, with parameters for its gain (1
 | port | dir | description |
 |---|---|---|
 | INP, INN | in | differential input, 0.35 to 1.45 V per pin |
+| VCM | in | input common mode from the sense strings of kc_slices; the native input cascodes' gate is referred to it |
 | SUMP, SUMN | out | output currents into the summing nodes, i_c - i_r into SUMP and i_c + i_r into SUMN for a positive input |
 | ITAIL | in | I_T/8, sourced by kc_bias into the slice's tail master |
 | IC | in | i_c/8, sunk by kc_bias from the slice's fold reference |
@@ -28,11 +29,11 @@ One resistor-degenerated transconductance slice, with parameters for its gain (1
 
 ### kc_slices
 
-The four-slice array: four kc_slice instances sharing INP, INN, SUMP and SUMN. Its ports are those of the slices, with the bias and trim ports named after their slice (ITAIL16, IC16, TRIM16_3 and so on).
+The four-slice array: four kc_slice instances sharing INP, INN, SUMP and SUMN, and the input common-mode sense, two strings of 32 unit resistors from INP and INN to VCM. Its ports are those of the slices, with the bias and trim ports named after their slice (ITAIL16, IC16, TRIM16_3 and so on).
 
 ### kc_sumamp
 
-Fully differential two-stage transimpedance amplifier with R_f = 10 kOhm and C_f from each output to its feedback port.
+Fully differential two-stage transimpedance amplifier with R_f = 10 kOhm and C_f from each output to its feedback port. The first stage is a degenerated LVT pair on two tails, and the output stage is class AB, with its quiescent current set by replica stacks of single output fingers.
 
 | port | dir | description |
 |---|---|---|

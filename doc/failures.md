@@ -26,6 +26,28 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Pair density.** The plan's share of 2/gm in slice 16 (up to 35%) is not reached. The native pair's gm/I is 17 to 21 at these densities, and its body effect raises the effective R_deg by about 1.2, so R_deg was set by simulation.
 
+**Catch leaking at hot and fast corners.** The anti-parallel LVT catch had a threshold of 0.35 V at tt and 0.12 V at ff 85 C, while the output cascode's cut-off rides on the pfet_01v8 threshold, which falls only 0.13 V. At ff_hot it shunted about 9 uS between the fold nodes: segment 1 read -12.9 %, and slice 2 of curve B kept 0.95 of a unit above its knee. Fix: a native NMOS catch from the falling fold node to the other one, its gate one native V_GS above a replica of the output cascode at the balance density less a drop on unit resistors, so its turn-on follows the cascode's own threshold.
+
+**Level-shift diode in its linear region.** A diode-connected native device at about 1 uA per 2 um showed 2 mV of V_GS at a V_SB near 1 V, so the catch gate sat at the fold-node level and the catch carried half of the 0.1 GeV signal. Fix: the catch gate is taken 0.45 to 0.6 V below the replica through unit resistors, and the native diode is W/L 2/0.5 um, because a 0.42/0.9 um native device reads 0.36 V of V_GS from its narrow-width effect.
+
+**Catch and cascode gates kicked by the edge.** On a 300 GeV edge the gate capacitance of the catch and of the input cascodes moved their bias lines by 0.18 V, the fold node fell 0.52 V instead of 0.39 V and took 100 ns to settle. Fix: 1.8 pF of MIM on the catch gate and 1.25 pF on the input cascode gate.
+
+**Input cascode bias from the supply.** The native cascodes' gate was made from VDD, so the supply's tolerance came out of the input devices' V_DS: at ff, 85 C, 1.71 V and input common mode 0.95 V, slice 16's input devices were in triode and segment 1 read -27 %. Fix: the gate follows the input common mode, sensed by two strings of unit resistors from INP and INN (0.06 % of gain), through a native follower and a matched native diode whose V_GS cancel.
+
+**No room for slices 2 and 1 at full scale.** At 300 GeV with input common mode 0.95 V and 1.71 V, INP is 1.45 V and an input device and a native cascode under the fold node share about 0.1 V. Fix: slices 2 and 1 have no native cascode and no fold cascode, and their fold source sits near VDD.
+
+**Cascoded tails in slices 2 and 1.** A tail cascode on NCASC (0.9 V) leaves slice 1's linear range once INN falls below about 0.5 V, which cost 3 % of its gain, so slice 1's tails are not cascoded. In slice 2 the cascode raised the common-mode current 1.7 %, moved the knee 4 % and cut the gain 2 %; its copy width and degeneration were set again.
+
+**Fold-node height is a trade.** At ff_hot, 1.71 V and input common mode 0.95 V only 0.23 V lay between slice 16's input source and its fold node, for an input device and native cascode that need 0.08 and 0.16 V. Raising the fold nodes of slices 16 and 5 by about 0.15 V gave that room and left the fold source and fold cascode 0.03 to 0.07 V above V_DSAT at tt.
+
+**Slow cascode-gate line.** The diode of the output cascodes' gate line ran at 2.7 uA, so the line recovered from a clipped pulse with a 20 to 25 ns time constant. Fix: three times the current in a wider, shorter diode; the line now moves 59 mV on a 300 GeV pulse instead of 140 mV.
+
+**Native model bins.** nfet_03v3_nvt at W = 150 um with 16 fingers stops with "could not find a valid modelname". Wide native devices use m at W of 100 um or less.
+
+**Slice 1 losing gain at full scale.** With no native cascode, slice 1's INP-side device still reached V_DS below V_DSAT at 300 GeV and input common mode 0.95 V, and its gain read -3.1 % at ss_hot. Halving the swing alone did not help: the native device's drain conductance (gm/gds about 10) costs the same share of gain at any attenuation, so only more V_DS does. Fix: slice 1 takes its input through an attenuator of unit resistors (12 from each pin, 32 across, 48 to VSS), which halves the differential swing and sets the common mode at 0.8 of the pins'; its degeneration is halved to keep G, set at 3.78 units to centre the doubled 2/gm spread over corners, and its tail copy width corrects the +1.1 % of common-mode current that the lower common mode gave.
+
+**Attenuating slice 2.** Taking slice 2's input from the common-mode strings cut its clipped residual at ff_hot, 1.71 V from 12.5 to 3.9 %, but doubled its 2/gm share, so its gain fell 0.5 to 1 % when hot and segment 3 read -4.3 % at ff_hot and 1.71 V. Reverted.
+
 ## kc_sumamp and kc_cmfb
 
 **Latch with both outputs low.** The amplifier had a stable state with both outputs at 0 V: the summing nodes follow the output common mode through R_f, so low outputs cut off the input pair, the first stage rose and the output devices stayed off. Fix: NMOS pull-downs that keep the output PMOS conducting when the pair is off.
@@ -39,6 +61,24 @@ Each failure met while the circuits were designed, with its cause and the fix no
 **Slewing.** With a 100 uA tail and a 0.8 pF Miller capacitor, settling took 37 ns and overrange recovery 55 ns. Fix: a 150 uA tail, 0.7 pF and a 2 kOhm nulling resistor.
 
 **Offset.** The output offset sigma was 2.4 mV with a 24/0.5 um pair. Fix: a 48/1 um pair and pull-downs at L = 2 um, for 1.85 mV.
+
+**Slewing on a full-scale edge.** On a 300 GeV pulse the input pair switched fully for about 10 ns on each edge and the output slewed at 95 mV/ns per side on its fixed 0.5 mA sink, then overshot and rang. Fix: a class-AB output stage whose floating control is set by replica stacks of single fingers of the output devices, and a degenerated LVT input pair with 0.3 V of overdrive on two tails, which stays linear on a full-scale 1 ns step.
+
+**Fixed load latched both outputs low.** A fixed PMOS load larger than the pull-down held both outputs at 0 V with the pair off. Fix: the load follows a replica of the input pair, which turns off with the summing nodes.
+
+**Slow load release after overrange.** With the replica load at L = 2 um, a 1.5 times full-scale pulse on curve A held both outputs low for 40 ns while the tails were starved by the falling summing nodes. Fix: L = 1 um and a 40 uA replica.
+
+**Lag network in the CMFB sense.** A 1 pF capacitor on the sense node left both outputs low for 80 ns after overrange. Fix: removed, and the CMFB pair degenerated instead.
+
+**Idle current collapsed at ss -20 C.** Two stacked LVT PMOS diodes and a sink do not fit in 1.71 V, and narrow replicas did not match the output fingers, so the idle current fell to 51 to 68 uA. Fix: replicas of one output finger and 16 um floating devices.
+
+**Output common mode swinging on a curve-A pulse.** The summing nodes dipped to 0.55 V with the slices' common-mode current and starved the tails, so the output common mode swung from 0.57 to 1.18 V. Fix: input pair L from 1 to 0.5 um, which keeps 0.29 V on the tails.
+
+**Output common mode 0.957 V at ff_hot.** Replica-load fingers of other widths than the load, at their saturation edge, shifted the common mode and cut the differential loop gain to 40 to 44 dB. Fix: matched fingers at W = 30 um.
+
+**A larger CMFB mirror collapsed pm_cm.** Longer CMFB load and diode devices (L = 1.4 um) cut the amplifier's offset from 3.8 to 3.1 mV, but the CMC pole moved down about four times and pm_cm fell to 18 to 34 degrees. Fix: those devices stay at L = 0.7 um; the offset was cut instead with longer stage-1 loads and replica diode (60/2 and 20/2 um), from 4.7 to 3.8 mV sigma.
+
+**Mirror length mismatch in the class-AB bias.** Bias mirrors at L = 2 um copied from the L = 1 um IAMP diode gave a ratio error that moved the output common mode to 0.99 V and cut the idle current about 20 %. Fix: every NMOS mirror of the amplifier is at L = 1 um.
 
 ## kc_bias and kc_bandgap
 
@@ -62,8 +102,18 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Model limits.** pfet_01v8 at L = 20 um stops the run at ss (Pclm negative), and a native device of W = 240 um has no model bin, so wide native devices are built from separate units.
 
+**Reference mirrors in triode.** The 0.42/16 um PMOS units that copy IBG into VCMREF, NCASC and the sink bus run at 0.26 to 0.40 V of V_DSAT, but their cascodes held them at 0.2 V, so they sat 0.06 to 0.2 V in triode at every corner. Fix: their cascodes take their gate from a second line, VCQ, 0.4 V below the supply; they now keep at least 0.048 V above V_DSAT at ff_hot. The LVT units of the core and of the IBG copies at L = 2 and 4 um stay within 0.03 V of V_DSAT at ff_hot with V_DS of 0.18 to 0.2 V, about 6 kT/q in weak inversion: a low-voltage cascode of LVT devices has no more room there.
+
 ## Benches
 
 **Operating points found by the transient fallback.** In the chain, Newton, gmin stepping and source stepping all failed under the kit's ngspice compatibility mode (hsa), and ngspice's transient fallback landed one mismatch sample at a -1.75 V pedestal; a power-up transient of the same sample reached -0.761 V. A DC sweep of the chain alternated between the working state and a state with the IBG node 47 mV low. The transfer, slices and window benches therefore ramp the input slowly in a transient instead of sweeping it. The later kc_bias and kc_bandgap solve by gmin stepping: all 30 mismatch samples of the pedestal bench at tt land in the working state, -0.764 to -0.727 V (signoff run of 2026-12-20).
 
 **Start-up reference taken at zero supply.** The start-up bench's working point first came from the supply source's transient value at time zero, because ngspice's transient fallback uses it, and read a dead chain. The source now starts at the full supply while the working point is solved.
+
+**Recovery measured from a moving reference.** The pulse bench took the output's level before an overrange pulse as the mean up to the instant when the input reached 0.5 % of its peak; by then the output had moved tens of millivolts, because the first segment has a gain of 9.4. Fix: the level is taken before the input leaves a millionth of its peak.
+
+**Settling read on a rising edge.** pulse_settle was read at the instant of the input's peak, where the output, about 6 ns behind, still rises steeply, so a fraction of a nanosecond of delay read as about 100 LSB. Fix: both records are read where the lone 1 GeV pulse's output peaks, as an ADC samples.
+
+**Operating-point vectors frozen by reset.** Device vectors such as @m...[vds] saved before `reset` keep their old values, because reset rebuilds the devices. The headroom bench saves them after each reset.
+
+**Slices bench loading one shaper with four copies.** The four copies of the slice array each carry the input common-mode strings, and they hung on one 100 Ohm source, so every slice's gain read about 0.43 % low. Fix: one shaper for each copy.

@@ -47,10 +47,10 @@ sim: netlists venv
 test: netlists venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# Sign-off of every configuration
+# Sign-off of every configuration, less the limits and corners that they include
 signoff: netlists venv
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 

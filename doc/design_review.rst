@@ -142,7 +142,7 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - Three times the current in the cascode-gate diode; a restore path for the fold nodes is not built yet.
      - pulse (pulse_settle, pulse_recover)
-     - Open: the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +20.4 LSB at tt.
+     - Open: in a deck of the slice array alone at tt, run outside CI, the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +20.4 LSB at tt.
    * - F5
      - Noise is mostly the current sources: 1452 uV at tt, 80 % from tails, fold sources and sinks.
      - Stretch
@@ -159,7 +159,7 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - kc_bias devices at the saturation edge: IBG copies 0.06 to 0.2 V in triode at every corner, core cascodes at V_DSAT at ff_hot.
      - Minor
      - The 0.42/16 um IBG copies take their cascode gate from a second line 0.4 V below the supply. The LVT core and its 0.42/2 and 0.42/4 um copies are unchanged.
-     - operating-point audit of kc_bias (lead run, outside CI)
+     - an operating-point audit of every kc_bias device at ff_hot and ss_cold, run outside CI with signoff sim
      - IBG copies at least 0.048 V above V_DSAT at ff_hot. The core and the 0.42/4 um copies stay -0.011 to +0.026 V from V_DSAT at ff_hot with V_DS of 0.18 to 0.2 V, in weak inversion; open.
    * - F8
      - The slices bench judged G in siemens, which hides the resistor drift (R_f 10.5 % low at ff_hot).
@@ -208,7 +208,7 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - A degenerated first stage with about 0.3 V of overdrive on split tails.
      - benches/block/kc_sumamp_tran.sp at five corners, pulse
-     - Stage-1 rate on an overrange edge 0.26 to 0.30 V/ns at tt and ff, but 0.18 to 0.22 V/ns at ss_cold and ss_hot, where the pair does not switch fully; open.
+     - In the block bench, outside CI: stage-1 rate on an overrange edge 0.26 to 0.30 V/ns at tt and ff, but 0.18 to 0.22 V/ns at ss_cold and ss_hot, where the pair does not switch fully; open.
    * - V5
      - Degeneration alone cannot reach the noise budget: 1.12 mV remains with the sinks and the tails of slices 16 and 5 noiseless.
      - Stretch

@@ -28,6 +28,7 @@ SWITCHES = {2: ("xmap", "xman", "xmgp", "xmgn"), 1: ("xmap", "xman", "xmgp", "xm
 # A device that carries less than this share of its 0 GeV current counts as cut off
 CONDUCTING_SHARE = 0.05
 
+LEVELS = ("85", "95")
 NAME = re.compile(r"headroom_(?P<curve>[ab])_cm(?P<level>\d{2})\.txt$")
 
 
@@ -67,8 +68,9 @@ def margin_at(sweep, device_data, volts):
 
 def figures(records):
     """records maps (curve, common-mode level) to (sweep in volts, {gain: {device: (vds, vdsat, id)}})."""
-    if {curve for curve, _ in records} != {"a", "b"}:
-        raise DataError("records of both curves are needed")
+    missing = [f"curve {curve} at 0.{level} V" for curve in "ab" for level in LEVELS if (curve, level) not in records]
+    if missing:
+        raise DataError("no record of " + ", ".join(missing))
     found, limits = {}, {}
     for gain in GAINS:
         overall = np.inf

@@ -97,6 +97,11 @@ class Garbled(unittest.TestCase):
         with self.assertRaises(DataError):
             headroom.figures(data)
 
+    def test_one_common_mode_fails(self):
+        data = {key: value for key, value in records().items() if key[1] == "95"}
+        with self.assertRaises(DataError):
+            headroom.figures(data)
+
     def test_short_sweep_fails(self):
         data = records()
         short = SWEEP[:200]

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while the circuits were designed, with its cause and the fix now in the schematics. Figures come from schematic simulations at the corner named, made with the block benches in benches/block while each block was designed; they describe the circuit before its fix and were not run again since, except where a sign-off run is named.
+Each failure met while the circuits were designed, with its cause and the fix now in the schematics. Figures come from schematic simulations at the corner named, made with the block benches in benches/block, with short decks of one block, or with the chain benches through signoff sim while each block was designed; they describe the circuit before its fix and were not run again since, except where a sign-off run is named.
 
 ## Kit and tools
 

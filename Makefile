@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 XSCHEM_HOME := $(abspath $(BUILD))/xschem-home
 
-.PHONY: all netlists venv sim test signoff clean
+.PHONY: all netlists venv sim test signoff crossed clean
 
 all: netlists venv
 
@@ -53,6 +53,12 @@ signoff: netlists venv
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# Each block's shortest bench, the bandwidth and the transfer at the crossed corners, outside CI (about 20 minutes on 8 cores)
+CROSSED := ss_cold_1v89,ss_hot_1v89,ff_hot_1v71,ff_cold_1v71,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
+crossed: netlists venv
+	signoff sim benches/crossed.toml slices headroom loop startup ac transfer --corner $(CROSSED) --out $(BUILD)/crossed
+	@echo "crossed: table in $(BUILD)/crossed/spec/table.md"
 
 clean:
 	rm -rf $(BUILD)

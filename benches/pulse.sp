@@ -14,11 +14,6 @@ Bsig SIG 0 V = {first} * hump(20n) + {second} * hump(45n)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(sig)
-+ v(xdut.xcore.xslices.xslice16.fp) v(xdut.xcore.xslices.xslice16.fn)
-+ v(xdut.xcore.xslices.xslice5.fp) v(xdut.xcore.xslices.xslice5.fn)
-+ v(xdut.xcore.xslices.xslice2.fp) v(xdut.xcore.xslices.xslice2.fn)
-+ v(xdut.xcore.xslices.xslice1.fp) v(xdut.xcore.xslices.xslice1.fn)
 set curves = ( b a )
 set ranges = ( 0 1 )
 set cases = ( pair single over )
@@ -32,6 +27,11 @@ foreach which 1 2
     alterparam first=$firsts[$kind]
     alterparam second=$seconds[$kind]
     reset
+    save v(outp) v(outn) v(sig)
++ v(xdut.xcore.xslices.xslice16.fp) v(xdut.xcore.xslices.xslice16.fn)
++ v(xdut.xcore.xslices.xslice5.fp) v(xdut.xcore.xslices.xslice5.fn)
++ v(xdut.xcore.xslices.xslice2.fp) v(xdut.xcore.xslices.xslice2.fn)
++ v(xdut.xcore.xslices.xslice1.fp) v(xdut.xcore.xslices.xslice1.fn)
     tran 0.05n 150n
     wrdata pulse_{$curve}_{$case}.txt v(sig) v(outp) v(outn)
 + v(xdut.xcore.xslices.xslice16.fp) v(xdut.xcore.xslices.xslice16.fn)

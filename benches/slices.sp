@@ -1,7 +1,8 @@
 klocompander slices one at a time
 * Four copies of the slice array, each with one slice biased from the product's own kc_bias and
 * kc_bandgap and the others unbiased, with the summing nodes of each copy held at 0.9 V. Records
-* each slice's output currents up to 1.3 times full scale for its gain, knee and clipped residual.
+* each slice's output currents up to 1.3 times full scale for its gain, knee and clipped residual,
+* and the current of its catch near balance.
 * Each copy has its own shaper, so that the input strings of the unbiased copies do not load the
 * pins of the biased one.
 * The input is a slow transient ramp, which keeps the references in their working state from
@@ -64,15 +65,23 @@ Vsn1 SN1 0 0.9
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sig) v(ru) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1)
 set curves = ( b a )
 set ranges = ( 0 1 )
 foreach which 1 2
   set curve = $curves[$which]
   alterparam range=$ranges[$which]
   reset
+  * Saves after reset, which drops them
+  save v(sig) v(ru) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1)
+  * Catch devices, by name in the schematic
+  save @m.x16.xslice16.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x16.xslice16.xmkn.msky130_fd_pr__nfet_03v3_nvt[id] @m.x5.xslice5.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x5.xslice5.xmkn.msky130_fd_pr__nfet_03v3_nvt[id] @m.x2.xslice2.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x2.xslice2.xmkn.msky130_fd_pr__nfet_03v3_nvt[id] @m.x1.xslice1.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x1.xslice1.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
   tran 0.2u 290u 0 0.2u
-  wrdata slices_{$curve}.txt v(sig) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1) v(ru)
+  * Catch current from FN to FP
+  let catch16 = @m.x16.xslice16.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x16.xslice16.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
+  let catch5 = @m.x5.xslice5.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x5.xslice5.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
+  let catch2 = @m.x2.xslice2.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x2.xslice2.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
+  let catch1 = @m.x1.xslice1.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x1.xslice1.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
+  wrdata slices_{$curve}.txt v(sig) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1) v(ru) catch16 catch5 catch2 catch1
   echo "slices: curve $curve done"
 end
 .endc

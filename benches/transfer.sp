@@ -15,7 +15,6 @@ Vsig SIG 0 dc 0 pwl(0 0 30u 0 230u 1.0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
 
 * Held trim codes
 set curves = ( b a )
@@ -26,6 +25,7 @@ foreach which 1 2
   foreach level 85 90 95
     alterparam vcm=0.$level
     reset
+    save v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
     tran 0.2u 230u 0 0.2u
     wrdata transfer_{$curve}_cm{$level}.txt v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
     echo "transfer: curve $curve, input common mode 0.$level V done"
@@ -43,6 +43,7 @@ foreach which 1 2
     alterparam code2=$code
     alterparam code1=$code
     reset
+    save v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
     tran 0.4u 230u 0 0.4u
     wrdata transfer_{$curve}_trim{$code}.txt v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
     echo "transfer: curve $curve, trim code $code done"

@@ -11,13 +11,13 @@ Vsig SIG 0 dc 0 pwl(0 0 10u 0 60u 1.0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
 set curves = ( b a )
 set ranges = ( 0 1 )
 foreach which 1 2
   set curve = $curves[$which]
   alterparam range=$ranges[$which]
   reset
+  save v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
   tran 1u 60u 0 1u
   wrdata transfer_{$curve}_cm90.txt v(sig) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
   echo "window: curve $curve done"

@@ -18,6 +18,8 @@ GAINS = {16: 625e-6, 5: 195.3125e-6, 2: 78.125e-6, 1: 39.0625e-6}
 CLAMP_UA = {"b": {16: 11.02, 5: 17.29, 2: 27.15, 1: 25.4}, "a": {16: 26.04, 5: 15.10, 2: 14.32, 1: 25.4}}
 FULL_SCALE_V = 1.0
 GEV_PER_VOLT = 300.0
+# Inputs where the catch is judged: balance up to 1 GeV
+CATCH_TOP_GEV = 1.0
 
 
 def nominal_knee(curve, slice_gain):
@@ -59,10 +61,21 @@ def slice_figures(sweep, into_sump, into_sumn, curve, slice_gain, r_unit=UNIT_RE
     return found
 
 
+def catch_share(sweep, into_sump, into_sumn, catch):
+    """Catch current near balance as a percentage of the slice's signal current, from the slopes up to 1 GeV."""
+    difference = np.asarray(into_sumn) - np.asarray(into_sump)
+    top = CATCH_TOP_GEV / GEV_PER_VOLT
+    signal = fit(sweep, difference, 0, top)[0]
+    if signal == 0:
+        raise DataError("the slice's signal current does not move near balance")
+    return 100 * abs(fit(sweep, catch, 0, top)[0] / signal)
+
+
 def figures(records):
-    """records maps curve to (sweep, {slice gain: (into SUMP, into SUMN)}, unit resistor in ohms)."""
-    found, residuals = {}, []
-    for curve, (sweep, slices, r_unit) in records.items():
+    """records maps curve to (sweep, {slice gain: (into SUMP, into SUMN)}, unit resistor in ohms,
+    {slice gain: catch current from FN to FP})."""
+    found, residuals, catches = {}, [], []
+    for curve, (sweep, slices, r_unit, catch) in records.items():
         found[f"r_unit_{curve}_ohm"] = r_unit
         if sweep[0] > 1e-9 or sweep[-1] < FULL_SCALE_V:
             raise DataError(f"curve {curve}: the sweep must run from 0 to at least full scale")
@@ -71,9 +84,15 @@ def figures(records):
                 found[f"{name.rsplit('_', 1)[0]}_{slice_gain}{curve}_{name.rsplit('_', 1)[1]}"] = value
                 if name == "residual_pct":
                     residuals.append(value)
+            if slice_gain not in catch:
+                raise DataError(f"curve {curve}: no catch current of slice {slice_gain}")
+            share = catch_share(sweep, into_sump, into_sumn, catch[slice_gain])
+            found[f"catch_{slice_gain}{curve}_pct"] = share
+            catches.append(share)
     if not residuals:
         raise DataError("no slice clipped inside full scale")
     found["residual_pct"] = max(residuals, key=abs)
+    found["catch_pct"] = max(catches)
     return found
 
 
@@ -85,7 +104,8 @@ def load(folder):
         sweep, part = ramp_part(vectors, path)
         records[curve] = (sweep[part], {gain: (need(vectors, f"i(vsp{gain})", path)[part], need(vectors, f"i(vsn{gain})", path)[part])
                                         for gain in GAINS},
-                           unit_resistor(need(vectors, "v(ru)", path)))
+                           unit_resistor(need(vectors, "v(ru)", path)),
+                           {gain: need(vectors, f"catch{gain}", path)[part] for gain in GAINS})
     return records
 
 

@@ -24,19 +24,28 @@ def ideal_slice(sweep, curve, gain, scale=1.0, residual_pct=0.0, clamp_scale=1.0
     return clamp - half, clamp + half
 
 
-def records(changes=None, r_unit=slices.UNIT_RESISTOR_NOMINAL):
-    sweep = np.linspace(0, 1.3, 651)
+def ideal_catch(sweep, gain, share_pct=0.05):
+    """Catch current that carries share_pct of the slice's signal current near balance."""
+    return share_pct / 100 * slices.GAINS[gain] * np.asarray(sweep)
+
+
+def records(changes=None, r_unit=slices.UNIT_RESISTOR_NOMINAL, shares=None):
+    sweep = np.linspace(0, 1.3, 1301)
     found = {}
     for curve in "ba":
-        found[curve] = (sweep, {gain: ideal_slice(sweep, curve, gain, **(changes or {}).get((curve, gain), {})) for gain in slices.GAINS}, r_unit)
+        found[curve] = (sweep, {gain: ideal_slice(sweep, curve, gain, **(changes or {}).get((curve, gain), {})) for gain in slices.GAINS}, r_unit,
+                        {gain: ideal_catch(sweep, gain, **({"share_pct": (shares or {})[(curve, gain)]} if (curve, gain) in (shares or {}) else {}))
+                         for gain in slices.GAINS})
     return found
 
 
 def write_records(folder, unit_volts):
     """Ideal records in wrdata's form, with the unit resistor's top node at unit_volts."""
-    for curve, (sweep, currents, _) in records().items():
+    for curve, (sweep, currents, _, catches) in records().items():
         names = ["time", "v(sig)"] + [f"i(vs{side}{gain})" for gain in slices.GAINS for side in "pn"] + ["v(ru)"]
+        names += [f"catch{gain}" for gain in slices.GAINS]
         columns = [sweep, sweep] + [currents[gain][index] for gain in slices.GAINS for index in (0, 1)] + [np.full_like(sweep, unit_volts)]
+        columns += [catches[gain] for gain in slices.GAINS]
         np.savetxt(os.path.join(folder, f"slices_{curve}.txt"), np.column_stack(columns), header=" ".join(names), comments="")
 
 
@@ -49,6 +58,20 @@ class Known(unittest.TestCase):
         self.assertAlmostEqual(found["clip_5a_ua"], 15.10, delta=0.01)
         self.assertAlmostEqual(found["common_2b_ua"], 27.15, delta=0.01)
         self.assertAlmostEqual(found["residual_pct"], 0, delta=1e-6)
+        self.assertAlmostEqual(found["catch_pct"], 0.05, delta=1e-4)
+
+    def test_catch_share(self):
+        # A catch of 0.2 % on slice 5 reads 0.2 %, and 0.4 % twice that, whichever sign it has
+        for share in (0.2, 0.4, -0.4):
+            found = slices.figures(records(shares={("a", 5): share}))
+            self.assertAlmostEqual(found["catch_5a_pct"], abs(share), delta=1e-4)
+            self.assertAlmostEqual(found["catch_pct"], abs(share), delta=1e-4)
+
+    def test_catch_from_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_records(folder, 0.85)
+            found = slices.figures(slices.load(folder))
+        self.assertAlmostEqual(found["catch_16b_pct"], 0.05, delta=1e-4)
 
     def test_half_gain_and_residual(self):
         found = slices.figures(records({("a", 5): {"scale": 0.5}, ("b", 16): {"residual_pct": 2.0}}))
@@ -82,11 +105,31 @@ class Worst(unittest.TestCase):
             found = slices.figures(records({("a", 16): {"residual_pct": first}, ("b", 5): {"residual_pct": second}}))
             self.assertAlmostEqual(found["residual_pct"], -0.7, delta=0.01)
 
+    def test_catch_both_orders(self):
+        for first, second in ((0.03, 0.12), (0.12, 0.03)):
+            found = slices.figures(records(shares={("b", 16): first, ("a", 2): second}))
+            self.assertAlmostEqual(found["catch_pct"], 0.12, delta=1e-4)
+
 
 class Garbled(unittest.TestCase):
     def test_short_sweep_fails(self):
         sweep = np.linspace(0, 0.5, 101)
-        data = {"b": (sweep, {gain: ideal_slice(sweep, "b", gain) for gain in slices.GAINS}, slices.UNIT_RESISTOR_NOMINAL)}
+        data = {"b": (sweep, {gain: ideal_slice(sweep, "b", gain) for gain in slices.GAINS}, slices.UNIT_RESISTOR_NOMINAL,
+                      {gain: ideal_catch(sweep, gain) for gain in slices.GAINS})}
+        with self.assertRaises(DataError):
+            slices.figures(data)
+
+    def test_missing_catch_fails(self):
+        data = records()
+        del data["a"][3][2]
+        with self.assertRaises(DataError):
+            slices.figures(data)
+
+    def test_coarse_sweep_near_balance_fails(self):
+        # One point below 1 GeV gives no slope
+        sweep = np.concatenate(([0.0], np.linspace(0.01, 1.3, 300)))
+        data = {"b": (sweep, {gain: ideal_slice(sweep, "b", gain) for gain in slices.GAINS}, slices.UNIT_RESISTOR_NOMINAL,
+                      {gain: ideal_catch(sweep, gain) for gain in slices.GAINS})}
         with self.assertRaises(DataError):
             slices.figures(data)
 

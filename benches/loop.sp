@@ -16,10 +16,10 @@ Vdd VDD 0 {vdd}
 Vsig SIG 0 dc {level}
 xshaper SIG INP INN 0 kc_shaper vcm=0.9
 xpins RANGE TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0
-+ kc_pins range=0 code16={trim16} code5={trim5} code2={trim2} code1={trim1}
++ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 PTRIM3 PTRIM2 PTRIM1 PTRIM0 VDD 0
++ kc_pins range=0 code16={trim16} code5={trim5} code2={trim2} code1={trim1} ptrim={trimp}
 xdut INP INN OUTP OUTN RANGE TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0
++ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 PTRIM3 PTRIM2 PTRIM1 PTRIM0 VDD 0
 + SUMP FBP SUMN FBN CMCI CMCO BGI BGO GMI GMO klocompander_loops
 Cloadp OUTP 0 2p
 Cloadn OUTN 0 2p

@@ -1,5 +1,5 @@
 klocompander pedestal
-* Differential output at zero energy, trim code 8, curve B.
+* Differential output at zero energy, gain and pedestal trim codes 8, curve B.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include chain.spice
 .param vdd=1.8
@@ -12,6 +12,7 @@ alterparam code16=8
 alterparam code5=8
 alterparam code2=8
 alterparam code1=8
+alterparam codep=8
 reset
 op
 let out_v = v(outp) - v(outn)

@@ -20,11 +20,11 @@ xshaper5 SIG INP5 INN5 0 kc_shaper vcm={vcm}
 xshaper2 SIG INP2 INN2 0 kc_shaper vcm={vcm}
 xshaper1 SIG INP1 INN1 0 kc_shaper vcm={vcm}
 xpins RANGE TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 VDD 0
-+ kc_pins range={range} code16={trim16} code5={trim5} code2={trim2} code1={trim1}
++ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 PTRIM3 PTRIM2 PTRIM1 PTRIM0 VDD 0
++ kc_pins range={range} code16={trim16} code5={trim5} code2={trim2} code1={trim1} ptrim={trimp}
 
 * References, with the summing-node sinks and amplifier biases on held nodes
-xbias IBG RANGE ITAIL16 ITAIL5 ITAIL2 ITAIL1 IC16 IC5 IC2 IC1 SINKP SINKN NCASC
+xbias IBG RANGE PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITAIL16 ITAIL5 ITAIL2 ITAIL1 IC16 IC5 IC2 IC1 SINKP SINKN NCASC
 + IAMP ICMFB VCMREF LOOP LOOP VDD 0 kc_bias
 xbandgap IBG BGLOOP BGLOOP VDD 0 kc_bandgap
 Vsinkp SINKP 0 0.9

@@ -49,6 +49,12 @@ def margin(frequency, ratio):
         share = low / (low - high)
         crossover = np.exp(np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index])))
         margins.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossover))
+    # A phase past +-180 degrees while the loop gain is above 1 means poles in the right half plane or a
+    # conditionally stable loop, so it counts as the margin there, not only the phase at each crossover.
+    above = magnitude > 1
+    beyond = int(np.argmax(np.where(above, np.abs(phase), -np.inf)))
+    if abs(phase[beyond]) > 180:
+        margins.append((180 - abs(phase[beyond]), frequency[beyond]))
     least, crossover = min(margins)
     return least, crossover, magnitude[0]
 

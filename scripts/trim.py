@@ -1,4 +1,4 @@
-"""Gain trim search"""
+"""Gain and pedestal trim search"""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from transfer import NOMINAL_KNEES, UNIT, energy_of, fit_segments, ramp_part  # noqa: E402
+from transfer import ADC_RANGE, FULL_SCALE_GEV, NOMINAL_KNEES, UNIT, energy_of, fit_segments, ramp_part  # noqa: E402
 from wrdata import DataError, need, read  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +22,7 @@ NOMINAL_UNITS = (24, 8, 3, 1)
 CURVES = {"b": 0, "a": 1}
 CODES = range(16)
 MIDDLE = 8
+HELD_NAMES = tuple(f"trim{size}" for size in SLICES) + ("trimp",)
 # Slice codes of the fitting runs, every slice at the same code
 PROBES = (4, 8, 12)
 # Ramp as in the transfer bench, with a finer step for the short first segment of curve B
@@ -29,6 +30,9 @@ RAMP = "pwl(0 0 30u 0 230u 1.0)"
 STEP = "0.1u"
 STOP = "230u"
 MINUTES = 10
+# Pedestal codes of the step run, at zero energy on curve B
+PEDESTAL_PROBES = (0, 15)
+PEDESTAL_LINE = re.compile(r"(?im)^pedestal_code(\d+)\s*=\s*(\S+)\s*$")
 HELD_LINE = re.compile(r"(?im)^\.param\s+(.*)$")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|undefined parameter|too (few|many) parameters")
 
@@ -100,22 +104,79 @@ def worst(values):
     return max(values, key=abs)
 
 
+def window_of(extremes_by_curve, shift):
+    """Least distance in volts from the outputs, moved by shift, to the ADC's range, over every curve."""
+    return min(ADC_RANGE - max(high + shift, -(low + shift)) for low, high in extremes_by_curve.values())
+
+
+def pick_pedestal(extremes_by_curve, step, held=MIDDLE):
+    """The pedestal code whose least distance to the ADC's range, over the curves, is largest.
+
+    extremes_by_curve maps a curve to its least and greatest output in volts, run at pedestal code
+    held; step is the output's rise in volts for each code. Distances that agree to 1 nV are a tie,
+    which goes to the code nearer 8 and then to the lower code.
+    """
+    if not extremes_by_curve:
+        raise DataError("no curve to centre")
+    if not (np.isfinite(step) and step > 0):
+        raise DataError(f"the pedestal trim must raise the output, not move it {step!r} V a code")
+    for curve, (low, high) in extremes_by_curve.items():
+        if not (np.isfinite(low) and np.isfinite(high) and low <= high):
+            raise DataError(f"curve {curve}: {low!r} to {high!r} V is not an output range")
+
+    def cost(code):
+        return (-round(window_of(extremes_by_curve, step * (code - held)), 9), abs(code - MIDDLE), code)
+    return min(CODES, key=cost)
+
+
 # Records
 
-def slopes_of(path, curve):
-    """The four segment slopes in V/V of one ramp record."""
+def ramp_of(path):
+    """Energy and differential output of one ramp record from 0 to full scale."""
     vectors = read(path)
     sweep, part = ramp_part(vectors, path)
     output = need(vectors, "v(outp)", path)[part] - need(vectors, "v(outn)", path)[part]
     energy = energy_of(sweep[part])
-    if energy[0] > 1e-9 or energy[-1] < 300 * (1 - 1e-9) or np.any(np.diff(energy) <= 0):
+    if energy[0] > 1e-9 or energy[-1] < FULL_SCALE_GEV * (1 - 1e-9) or np.any(np.diff(energy) <= 0):
         raise DataError(f"{path}: the ramp must rise from 0 to full scale")
+    return energy, output
+
+
+def slopes_of(path, curve):
+    """The four segment slopes in V/V of one ramp record."""
+    energy, output = ramp_of(path)
     slopes, _ = fit_segments(energy, output, NOMINAL_KNEES[curve])
     return slopes
 
 
+def extremes_of(path):
+    """Least and greatest differential output of one ramp record over 0 to full scale."""
+    energy, output = ramp_of(path)
+    inside = output[energy <= FULL_SCALE_GEV * (1 + 1e-9)]
+    return float(np.min(inside)), float(np.max(inside))
+
+
+def step_of(path):
+    """Output rise in volts for each pedestal code, from the log of the step run."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from None
+    found = {}
+    for code, value in PEDESTAL_LINE.findall(text):
+        try:
+            found[int(code)] = float(value)
+        except ValueError:
+            raise DataError(f"{path}: the output at pedestal code {code} is {value!r}, not a number") from None
+    missing = [code for code in PEDESTAL_PROBES if code not in found or not np.isfinite(found[code])]
+    if missing:
+        raise DataError(f"{path}: no output at pedestal code {', '.join(map(str, missing))}")
+    low, high = PEDESTAL_PROBES
+    return (found[high] - found[low]) / (high - low)
+
+
 def read_held(path):
-    """The held codes of benches/trim.spice, ordered 16, 5, 2, 1."""
+    """The held codes of benches/trim.spice, ordered 16, 5, 2, 1 and the pedestal code."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -125,20 +186,23 @@ def read_held(path):
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
             found[name.lower()] = value
     codes = []
-    for size in SLICES:
-        value = found.get(f"trim{size}")
+    for name in HELD_NAMES:
+        value = found.get(name)
         if value is None or not re.fullmatch(r"\d+", value) or int(value) not in CODES:
-            raise DataError(f"{path}: trim{size} is {value!r}, not a code from 0 to 15")
+            raise DataError(f"{path}: {name} is {value!r}, not a code from 0 to 15")
         codes.append(int(value))
     return codes
 
 
 def held_text(codes):
+    """The text of benches/trim.spice for the codes ordered as HELD_NAMES."""
+    if len(codes) != len(HELD_NAMES):
+        raise DataError(f"{len(HELD_NAMES)} codes are held, not {len(codes)}")
     return (
         "* Held trim codes, written by scripts/trim.py from a search at tt, 27 C\n"
-        "* Run `build/venv/bin/python scripts/trim.py --write` again after any change to the slices or the\n"
-        "* summing amplifier. Every bench holds these codes.\n"
-        ".param " + " ".join(f"trim{size}={code}" for size, code in zip(SLICES, codes)) + "\n"
+        "* Run `build/venv/bin/python scripts/trim.py --write` again after any change to the slices, the\n"
+        "* summing amplifier or the bias. Every bench holds these codes.\n"
+        ".param " + " ".join(f"{name}={code}" for name, code in zip(HELD_NAMES, codes)) + "\n"
     )
 
 
@@ -190,11 +254,28 @@ def deck_text(title, header, netlist, wiring, curve, settings, folder):
         lines.append(f".include {netlist}")
     lines += wiring
     lines += ["Vdd VDD 0 {vdd}", f"Vsig SIG 0 dc 0 {RAMP}", "", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "save v(sig) v(outp) v(outn)", f"alterparam range={CURVES[curve]}"]
+              "set wr_vecnames", f"alterparam range={CURVES[curve]}",
+              f"alterparam codep={MIDDLE}"]
     for label, codes in settings:
         lines += [f"alterparam code{size}={code}" for size, code in zip(SLICES, codes)]
-        lines += ["reset", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {record(folder, curve, label)} v(sig) v(outp) v(outn)",
+        # Saves follow each reset, which drops them
+        lines += ["reset", "save v(sig) v(outp) v(outn)", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {record(folder, curve, label)} v(sig) v(outp) v(outn)",
                   f"echo \"trim: curve {curve}, {label} done\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pedestal_deck_text(header, netlist, wiring, codes):
+    """One deck that prints the output at zero energy on curve B for each pedestal probe code."""
+    lines = ["klocompander trim search, pedestal step", f".include {header}"]
+    if netlist:
+        lines.append(f".include {netlist}")
+    lines += wiring
+    lines += ["Vdd VDD 0 {vdd}", "Vsig SIG 0 dc 0", "", ".control", "set num_threads=1", "alterparam range=0"]
+    lines += [f"alterparam code{size}={code}" for size, code in zip(SLICES, codes)]
+    for code in PEDESTAL_PROBES:
+        lines += [f"alterparam codep={code}", "reset", "op", "let out_v = v(outp) - v(outn)",
+                  f"echo \"pedestal_code{code} = $&out_v\""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -203,18 +284,14 @@ def record(folder, curve, label):
     return Path(folder) / f"trim_{curve}_{label}.txt"
 
 
-def simulate(folder, header, netlist, wiring, settings, stage):
-    """Run one deck for each curve, two at once, and return {curve: {label: slopes}}."""
-    started, jobs = time.monotonic(), {}
-    for curve in CURVES:
-        for label, _ in settings:
-            record(folder, curve, label).unlink(missing_ok=True)
-        deck = Path(folder) / f"trim_{stage}_{curve}.sp"
-        deck.write_text(deck_text(f"klocompander trim search, {stage}, curve {curve}", header, netlist, wiring, curve, settings, folder))
-        log = open(Path(folder) / f"trim_{stage}_{curve}.log", "w")
-        jobs[curve] = (subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log, deck)
+def run_decks(folder, decks):
+    """Run the decks side by side and raise DataError if one fails; return their logs."""
+    jobs = {}
+    for name, deck in decks.items():
+        log = open(Path(folder) / f"{Path(deck).stem}.log", "w")
+        jobs[name] = (subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log, Path(deck))
     failed = []
-    for curve, (process, log, deck) in jobs.items():
+    for name, (process, log, deck) in jobs.items():
         try:
             code = process.wait(timeout=60 * MINUTES)
         except subprocess.TimeoutExpired:
@@ -227,11 +304,32 @@ def simulate(folder, header, netlist, wiring, settings, stage):
         if code != 0 or errors:
             failed.append(f"{deck.name} ended with {code}: {errors[0] if errors else 'see ' + log.name}")
         elif "Transient op finished" in text:
-            print(f"trim: curve {curve}, an operating point converged only through a transient, so check {log.name}", flush=True)
+            print(f"trim: {deck.name}, an operating point converged only through a transient, so check {log.name}", flush=True)
     if failed:
         raise DataError("; ".join(failed))
+    return {name: Path(log.name) for name, (_, log, _) in jobs.items()}
+
+
+def simulate(folder, header, netlist, wiring, settings, stage):
+    """Run one deck for each curve, two at once, and return {curve: {label: slopes}}."""
+    started, decks = time.monotonic(), {}
+    for curve in CURVES:
+        for label, _ in settings:
+            record(folder, curve, label).unlink(missing_ok=True)
+        deck = Path(folder) / f"trim_{stage}_{curve}.sp"
+        deck.write_text(deck_text(f"klocompander trim search, {stage}, curve {curve}", header, netlist, wiring, curve, settings, folder))
+        decks[curve] = deck
+    run_decks(folder, decks)
     print(f"trim: {stage} runs done in {time.monotonic() - started:.0f} s", flush=True)
     return {curve: {label: slopes_of(record(folder, curve, label), curve) for label, _ in settings} for curve in CURVES}
+
+
+def measure_step(folder, header, netlist, wiring, codes):
+    """Output rise in volts for each pedestal code, at zero energy with the given gain codes."""
+    deck = Path(folder) / "trim_pedestal.sp"
+    deck.write_text(pedestal_deck_text(header, netlist, wiring, codes))
+    logs = run_decks(folder, {"pedestal": deck})
+    return step_of(logs["pedestal"])
 
 
 # Search
@@ -269,7 +367,19 @@ def search(folder, header, netlist):
               f"{', '.join(f'{value:+.3f}' for value in predicted[segment])} % predicted", flush=True)
     gap = worst([measured_error - predicted_error for segment in range(4)
                  for measured_error, predicted_error in zip(errors[segment], predicted[segment])])
-    return codes, [worst(values) for values in errors], gap
+
+    # Centre the checked curves in the ADC's range with the pedestal trim
+    step = measure_step(folder, header, netlist, wiring, codes)
+    extremes = {curve: extremes_of(record(folder, curve, "check")) for curve in sorted(checked)}
+    pedestal = pick_pedestal(extremes, step)
+    window = window_of(extremes, step * (pedestal - MIDDLE))
+    for curve, (low, high) in extremes.items():
+        print(f"trim: curve {curve} spans {low:+.4f} to {high:+.4f} V at pedestal code {MIDDLE}", flush=True)
+    print(f"trim: pedestal step {1000 * step:.3f} mV, code {pedestal} leaves {1000 * window:.1f} mV to the ADC's range",
+          flush=True)
+    if pedestal in (CODES[0], CODES[-1]):
+        print(f"trim: the pedestal is at the end of its range, code {pedestal}", flush=True)
+    return codes + [pedestal], [worst(values) for values in errors], gap, step, window
 
 
 def main(argv=None):
@@ -288,16 +398,19 @@ def main(argv=None):
             header = folder / "header.spice"
             header.write_text(own_header())
             (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        codes, errors, gap = search(folder, header, netlist)
+        codes, errors, gap, step, window = search(folder, header, netlist)
     except (DataError, OSError) as error:
         print(f"trim failed: {error}", flush=True)
         return 1
 
     for size, code in zip(SLICES, codes):
         print(f"code{size} = {code}")
+    print(f"codep = {codes[-1]}")
     for segment, error in enumerate(errors, 1):
         print(f"seg{segment}_err_pct = {error:.4f}")
     print(f"check_gap_pct = {gap:.4f}")
+    print(f"pedestal_step_mv = {1000 * step:.4f}")
+    print(f"window_mv = {1000 * window:.2f}")
     print(f"codes_differ = {sum(new != old for new, old in zip(codes, held))}")
     if args.write:
         HELD.write_text(held_text(codes))

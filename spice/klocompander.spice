@@ -10,7 +10,7 @@
 * Chain with each loop brought out as a pair of nets
 .subckt klocompander_loops INP INN OUTP OUTN RANGE
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
++ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 PTRIM3 PTRIM2 PTRIM1 PTRIM0
 + VDD VSS SUMP FBP SUMN FBN CMCI CMCO BGI BGO GMI GMO
 
 * Slices
@@ -24,7 +24,7 @@ xsumamp SUMP SUMN FBP FBN OUTP OUTN CMCI IAMP VDD VSS kc_sumamp
 xcmfb OUTP OUTN VCMREF CMCO ICMFB VDD VSS kc_cmfb
 
 * References
-xbias IBG RANGE ITAIL16 ITAIL5 ITAIL2 ITAIL1 IC16 IC5 IC2 IC1 SUMP SUMN NCASC
+xbias IBG RANGE PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITAIL16 ITAIL5 ITAIL2 ITAIL1 IC16 IC5 IC2 IC1 SUMP SUMN NCASC
 + IAMP ICMFB VCMREF GMO GMI VDD VSS kc_bias
 xbandgap IBG BGO BGI VDD VSS kc_bandgap
 
@@ -40,10 +40,10 @@ Cwire_inn INN VSS 20f
 * The product: every loop closed
 .subckt klocompander INP INN OUTP OUTN RANGE
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
++ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 PTRIM3 PTRIM2 PTRIM1 PTRIM0
 + VDD VSS
 xcore INP INN OUTP OUTN RANGE
 + TRIM16_3 TRIM16_2 TRIM16_1 TRIM16_0 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
++ TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 PTRIM3 PTRIM2 PTRIM1 PTRIM0
 + VDD VSS SUMP SUMP SUMN SUMN CMC CMC BG BG GM GM klocompander_loops
 .ends klocompander

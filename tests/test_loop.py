@@ -35,8 +35,8 @@ def known_margin():
 
 
 class Ngspice(unittest.TestCase):
-    @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
     def test_ideal_loop(self):
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed, so the loop measurement can't be tested")
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(os.path.join(HERE, "cases", "loop_ideal.sp"), folder)
             subprocess.run(["ngspice", "-b", "loop_ideal.sp"], cwd=folder, check=True, capture_output=True)
@@ -63,6 +63,23 @@ class Formula(unittest.TestCase):
         phase_margin, _, _ = loop.margin(frequency, loop.return_ratio(va, vb, np.ones_like(ratio), np.zeros_like(ratio)))
         self.assertLess(phase_margin, 1)
 
+    def test_phase_rising_past_180_fails(self):
+        # Gain above 1 up to 1 MHz while the phase rises to +200 degrees at 100 kHz: an encirclement that the
+        # crossover's own phase (-160 degrees there, 20 degrees of apparent margin) does not show
+        frequency = np.logspace(3, 8, 2001)
+        phase = np.interp(np.log10(frequency), [3, 5, 6, 8], [0, 200, 200, 200])
+        ratio = 100 / (1 + (frequency / 1e4) ** 2) ** 0.5 * np.exp(1j * np.radians(phase))
+        phase_margin, _, _ = loop.margin(frequency, ratio)
+        self.assertAlmostEqual(phase_margin, -20, delta=0.5)
+
+    def test_healthy_loop_keeps_its_crossover_margin(self):
+        frequency = np.logspace(3, 10, 4001)
+        s = 2j * np.pi * frequency
+        ratio = 100 / ((1 + s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * 1e8)))
+        phase_margin, crossover, _ = loop.margin(frequency, ratio)
+        self.assertAlmostEqual(crossover, 1e7, delta=0.02e7)
+        expected = 180 - np.degrees(np.arctan(crossover / 1e5)) - np.degrees(np.arctan(crossover / 1e8))
+        self.assertAlmostEqual(phase_margin, expected, delta=0.3)
 
     def test_bilateral_network(self):
         # Reciprocal passive two-port p with a forward transconductor g from b into a

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import trim  # noqa: E402
-from transfer import NOMINAL_KNEES, UNIT, energy_of  # noqa: E402
+from transfer import ADC_RANGE, NOMINAL_KNEES, UNIT, energy_of  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -133,20 +133,97 @@ class Range(unittest.TestCase):
         self.assertEqual(trim.pick_codes({"b": only_slice1(-6)})[3], 0)
 
 
+class Pedestal(unittest.TestCase):
+    def test_centred_code(self):
+        # Highest point 0.77 V and lowest -0.76 V: one step of 5 mV down leaves 35 mV at each end
+        extremes = {"b": (-0.76, 0.74), "a": (-0.75, 0.77)}
+        self.assertEqual(trim.pick_pedestal(extremes, 0.005), 7)
+        self.assertAlmostEqual(trim.window_of(extremes, -0.005), 0.035, places=12)
+
+    def test_held_code_shifts_the_answer(self):
+        extremes = {"b": (-0.76, 0.74), "a": (-0.75, 0.77)}
+        self.assertEqual(trim.pick_pedestal(extremes, 0.005, held=10), 9)
+
+    def test_larger_excursion_of_two_curves(self):
+        low_side, high_side = (-0.78, 0.70), (-0.72, 0.76)
+        self.assertEqual(trim.pick_pedestal({"a": low_side, "b": high_side}, 0.005), 10)
+        self.assertEqual(trim.pick_pedestal({"b": high_side, "a": low_side}, 0.005), 10)
+        self.assertEqual(trim.pick_pedestal({"a": high_side, "b": low_side}, 0.005), 10)
+
+    def test_one_curve_alone(self):
+        self.assertEqual(trim.pick_pedestal({"a": (-0.72, 0.75)}, 0.005), 5)
+        self.assertEqual(trim.pick_pedestal({"b": (-0.76, 0.70)}, 0.005), 14)
+
+    def test_candidates_in_either_order(self):
+        extremes = {"b": (-0.73, 0.77)}
+        for order in ((5, 11), (11, 5)):
+            with mock.patch.object(trim, "CODES", order):
+                self.assertEqual(trim.pick_pedestal(extremes, 0.005), 5)
+
+    def test_tie_goes_nearer_middle(self):
+        # A centre halfway between codes 6 and 7 leaves equal distances
+        self.assertEqual(trim.pick_pedestal({"b": (-0.7425, 0.7575)}, 0.005), 7)
+        self.assertEqual(trim.pick_pedestal({"b": (-0.7575, 0.7425)}, 0.005), 9)
+
+    def test_clipped_at_the_ends(self):
+        self.assertEqual(trim.pick_pedestal({"b": (-0.6, 0.9)}, 0.005), 0)
+        self.assertEqual(trim.pick_pedestal({"b": (-0.9, 0.6)}, 0.005), 15)
+
+    def test_bad_step_fails(self):
+        for step in (0.0, -0.005, float("nan")):
+            with self.assertRaises(DataError):
+                trim.pick_pedestal({"b": (-0.75, 0.75)}, step)
+
+    def test_bad_extremes_fail(self):
+        with self.assertRaises(DataError):
+            trim.pick_pedestal({}, 0.005)
+        with self.assertRaises(DataError):
+            trim.pick_pedestal({"b": (0.75, -0.75)}, 0.005)
+        with self.assertRaises(DataError):
+            trim.pick_pedestal({"b": (-0.75, float("nan"))}, 0.005)
+
+    def test_step_from_log(self):
+        self.assertAlmostEqual(trim.step_of(CASES / "trim_pedestal.log"), 0.0047, places=9)
+
+    def test_garbled_log_fails(self):
+        for name in ("trim_pedestal_garbled.log", "trim_pedestal_short.log", "trim_pedestal_missing.log"):
+            with self.assertRaises(DataError):
+                trim.step_of(CASES / name)
+
+    def test_extremes_of_record(self):
+        slopes = [UNIT * units for units in (24, 8, 3, 1)]
+        knees = NOMINAL_KNEES["b"]
+        rise = (slopes[0] * knees[0] + slopes[1] * (knees[1] - knees[0]) + slopes[2] * (knees[2] - knees[1])
+                + slopes[3] * (300 - knees[2])) / 300
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "trim_b_check.txt")
+            write_record(path, "b", slopes)
+            low, high = trim.extremes_of(path)
+        self.assertAlmostEqual(low, -0.75, places=9)
+        self.assertAlmostEqual(high, -0.75 + rise, places=6)
+        self.assertLess(high, ADC_RANGE)
+
+
 class Held(unittest.TestCase):
     def test_round_trip(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "trim.spice"
-            path.write_text(trim.held_text([7, 9, 12, 6]))
-            self.assertEqual(trim.read_held(path), [7, 9, 12, 6])
+            path.write_text(trim.held_text([7, 9, 12, 6, 3]))
+            self.assertEqual(trim.read_held(path), [7, 9, 12, 6, 3])
             self.assertIn("scripts/trim.py", path.read_text().splitlines()[0])
+
+    def test_four_codes_fail(self):
+        with self.assertRaises(DataError):
+            trim.held_text([7, 9, 12, 6])
 
     def test_project_file(self):
         codes = trim.read_held(trim.HELD)
+        self.assertEqual(len(codes), 5)
         self.assertTrue(all(code in range(16) for code in codes))
 
     def test_garbled_fails(self):
-        for name in ("trim_held_garbled.spice", "trim_held_wide.spice", "trim_missing.spice"):
+        for name in ("trim_held_garbled.spice", "trim_held_wide.spice", "trim_held_no_pedestal.spice",
+                     "trim_held_pedestal_garbled.spice", "trim_missing.spice"):
             with self.assertRaises(DataError):
                 trim.read_held(CASES / name)
 
@@ -218,6 +295,26 @@ class Simulator(unittest.TestCase):
     def test_no_record(self):
         with self.assertRaises(DataError):
             self.run_with("exit 0")
+
+    def step_with(self, script):
+        with tempfile.TemporaryDirectory() as folder:
+            tool = Path(folder) / "ngspice"
+            tool.write_text("#!/bin/sh\n" + script + "\n")
+            tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
+            path = f"{folder}{os.pathsep}{os.environ.get('PATH', '')}"
+            with mock.patch.dict(os.environ, {"PATH": path}), redirect_stdout(io.StringIO()):
+                return trim.measure_step(folder, Path(folder) / "header.spice", None, ["* wiring"], [8, 8, 8, 8])
+
+    def test_step_run(self):
+        self.assertAlmostEqual(self.step_with("echo 'pedestal_code0 = -0.78'; echo 'pedestal_code15 = -0.705'"), 0.005)
+
+    def test_step_run_without_output(self):
+        with self.assertRaises(DataError):
+            self.step_with("exit 0")
+
+    def test_failed_step_run(self):
+        with self.assertRaises(DataError):
+            self.step_with("echo 'pedestal_code0 = -0.78'; echo 'pedestal_code15 = -0.705'; exit 1")
 
 
 class Flatten(unittest.TestCase):

@@ -20,6 +20,18 @@ T {IBG} -145 -174 0 0 0.2 0.2 {}
 B 5 -172.5 -152.5 -167.5 -147.5 {name=RANGE dir=in}
 L 4 -170 -150 -150 -150 {}
 T {RANGE} -145 -154 0 0 0.2 0.2 {}
+B 5 -172.5 -132.5 -167.5 -127.5 {name=PTRIM3 dir=in}
+L 4 -170 -130 -150 -130 {}
+T {PTRIM3} -145 -134 0 0 0.2 0.2 {}
+B 5 -172.5 -112.5 -167.5 -107.5 {name=PTRIM2 dir=in}
+L 4 -170 -110 -150 -110 {}
+T {PTRIM2} -145 -114 0 0 0.2 0.2 {}
+B 5 -172.5 -92.5 -167.5 -87.5 {name=PTRIM1 dir=in}
+L 4 -170 -90 -150 -90 {}
+T {PTRIM1} -145 -94 0 0 0.2 0.2 {}
+B 5 -172.5 -72.5 -167.5 -67.5 {name=PTRIM0 dir=in}
+L 4 -170 -70 -150 -70 {}
+T {PTRIM0} -145 -74 0 0 0.2 0.2 {}
 B 5 167.5 -172.5 172.5 -167.5 {name=ITAIL16 dir=out}
 L 4 150 -170 170 -170 {}
 T {ITAIL16} 145 -174 0 1 0.2 0.2 {}

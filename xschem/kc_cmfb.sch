@@ -82,7 +82,7 @@ C {lab_pin.sym} 20 260 0 1 {name=lt14 lab=VSS}
 N 20 200 90 200 {lab=VSS}
 C {lab_pin.sym} 90 200 0 1 {name=lt15 lab=VSS}
 T {Twin of MCTP} -60 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 450 0 0 {name=RCD[0:0]
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 450 0 0 {name=RCD[2:0]
 L=9.5
 model=res_high_po_0p69
 spiceprefix=X
@@ -93,10 +93,8 @@ C {lab_pin.sym} 0 390 0 1 {name=lr1 lab=CTP}
 N 0 480 0 510 {lab=CTN}
 C {lab_pin.sym} 0 510 0 1 {name=lr2 lab=CTN}
 C {lab_pin.sym} -20 450 0 0 {name=lr3 lab=VSS}
-T {Degeneration 5 kOhm between the split tails:
-the amplifier's Miller capacitors are smaller,
-so the pair transconductance is cut to hold
-the CM crossover} -60 525 0 0 0.2 0.2 {}
+T {Degeneration 1.7 kOhm (3 units in parallel)
+between the split tails sets the CM crossover} -60 525 0 0 0.2 0.2 {}
 T {Sense and pair} 500 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 -300 0 0 {name=RSP[19:0]
 L=9.5
@@ -203,8 +201,8 @@ N 1520 -270 1520 -240 {lab=CMC}
 C {lab_pin.sym} 1520 -240 0 1 {name=l36 lab=CMC}
 N 1520 -300 1590 -300 {lab=VDD}
 C {lab_pin.sym} 1590 -300 0 1 {name=l37 lab=VDD}
-T {CMC diode, 50 uA: ML2 in the amplifier is 1.74
-times this device and carries 80 uA, so the
+T {CMC diode, 50 uA: ML2 in the amplifier is 0.96
+times this device and carries 48 uA, so the
 pair balances at VOCM = VCMREF} 1440 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -50 0 0 {name=MD2
 L=0.7

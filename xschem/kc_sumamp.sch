@@ -179,8 +179,8 @@ T {One finger of M3N (1/8) at 40 uA: with MND2
 it sets V_gs(M3N) + V_gs(MANP)} -60 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MTR
 L=1
-W=20
-nf=4
+W=26.5
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ N 20 1480 20 1510 {lab=VSS}
 C {lab_pin.sym} 20 1510 0 1 {name=l31 lab=VSS}
 N 20 1450 90 1450 {lab=VSS}
 C {lab_pin.sym} 90 1450 0 1 {name=l32 lab=VSS}
-T {Replica tail, 40 uA} -60 1525 0 0 0.2 0.2 {}
+T {Replica tail, 53 uA} -60 1525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1700 0 0 {name=M1RP
 L=0.5
 W=12
@@ -334,8 +334,8 @@ gm falls to about 0.6 mS, so C_c can be small
 and stage 1 slews at 168 uA / 0.45 pF} 440 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=MKP
 L=1
-W=2
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,14 +353,14 @@ N 520 480 520 510 {lab=SN}
 C {lab_pin.sym} 520 510 0 1 {name=l58 lab=SN}
 N 520 450 590 450 {lab=VSS}
 C {lab_pin.sym} 590 450 0 1 {name=l59 lab=VSS}
-T {Slew catch: off at balance (regular V_th),
+T {Slew catch, 2 uA at balance (regular V_th):
 it takes the far tail into D1P once the pair
 is overdriven, so stage 1 still switches both
 tails although RS drops only 0.25 V} 440 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MKN
 L=1
-W=2
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -426,7 +426,7 @@ T {Twin of MTP} 440 1275 0 0 0.2 0.2 {}
 T {Stage 1 loads} 1000 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=ML2P
 L=0.7
-W=28
+W=15.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -445,11 +445,11 @@ N 1020 -270 1020 -240 {lab=D1P}
 C {lab_pin.sym} 1020 -240 0 1 {name=l74 lab=D1P}
 N 1020 -300 1090 -300 {lab=VDD}
 C {lab_pin.sym} 1090 -300 0 1 {name=l75 lab=VDD}
-T {CMFB load, 80 uA: 1.74 x MD1 of kc_cmfb, so
+T {CMFB load, 48 uA: 0.96 x MD1 of kc_cmfb, so
 the CMFB pair balances at VOCM = VCMREF} 940 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -50 0 0 {name=ML2N
 L=0.7
-W=28
+W=15.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -536,9 +536,11 @@ N 1020 730 1020 760 {lab=D1P}
 C {lab_pin.sym} 1020 760 0 1 {name=l90 lab=D1P}
 N 1020 700 1090 700 {lab=VDD}
 C {lab_pin.sym} 1090 700 0 1 {name=l91 lab=VDD}
-T {Load 115 uA set by the replica. L = 2 um
-for the output offset. Its V_dsat stays 0.13 V
-under V_sg(M2N), the drop it gets, at ff 85 C} 940 775 0 0 0.2 0.2 {}
+T {Load 152 uA set by the replica. Its rise with the
+summing nodes' common mode matches that of the
+tails, so the common mode returned through R_f
+does not reverse the CMFB loop. L = 2 um for the
+output offset} 940 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 950 0 0 {name=MLFN
 L=2
 W=60

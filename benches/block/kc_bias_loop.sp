@@ -6,13 +6,21 @@
 .include build/xschem/kc_bandgap.spice
 .include build/xschem/kc_bias.spice
 
+* Pedestal trim pins
+.param ptrim=8
+.func bit(code, place) {floor(code / pow(2, place)) - 2 * floor(code / pow(2, place + 1))}
+vpt3 pt3 0 {bit(ptrim, 3) * vdd}
+vpt2 pt2 0 {bit(ptrim, 2) * vdd}
+vpt1 pt1 0 {bit(ptrim, 1) * vdd}
+vpt0 pt0 0 {bit(ptrim, 0) * vdd}
+
 * Both blocks with a Tian probe in each loop
 vdd vdd 0 {vdd}
 vrange range 0 {rng*vdd}
 xbg ibg blo bli vdd 0 kc_bandgap
 vbgprobe bli blo dc 0 ac 0
 ibgprobe 0 bli dc 0 ac 0
-xb ibg range t16 t5 t2 t1 c16 c5 c2 c1 sump sumn ncasc amp cm vcmref clo cli vdd 0 kc_bias
+xb ibg range pt3 pt2 pt1 pt0 t16 t5 t2 t1 c16 c5 c2 c1 sump sumn ncasc amp cm vcmref clo cli vdd 0 kc_bias
 vcoreprobe cli clo dc 0 ac 0
 icoreprobe 0 cli dc 0 ac 0
 

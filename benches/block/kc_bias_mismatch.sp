@@ -6,6 +6,14 @@
 .include build/xschem/kc_bandgap.spice
 .include build/xschem/kc_bias.spice
 
+* Pedestal trim pins
+.param ptrim=8
+.func bit(code, place) {floor(code / pow(2, place)) - 2 * floor(code / pow(2, place + 1))}
+vpt3 pt3 0 {bit(ptrim, 3) * vdd}
+vpt2 pt2 0 {bit(ptrim, 2) * vdd}
+vpt1 pt1 0 {bit(ptrim, 1) * vdd}
+vpt0 pt0 0 {bit(ptrim, 0) * vdd}
+
 * Supply and references
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -13,7 +21,7 @@ vrange range 0 {rng*vdd}
 xbg ibgo blo bli vdd 0 kc_bandgap
 vbgloop blo bli 0
 vibg ibgo ibg 0
-xb ibg range t16 t5 t2 t1 c16 c5 c2 c1 sump sumn ncasc amp cm vcmref clo cli vdd 0 kc_bias
+xb ibg range pt3 pt2 pt1 pt0 t16 t5 t2 t1 c16 c5 c2 c1 sump sumn ncasc amp cm vcmref clo cli vdd 0 kc_bias
 vcoreloop clo cli 0
 
 * Loads held at their nominal node voltages

@@ -16,7 +16,8 @@ vrange range 0 0
 xbg ibgo blo bli vdd 0 kc_bandgap
 vbgloop blo bli 0
 vibg ibgo ibg 0
-xb ibg range t16 t5 t2 t1 c16 c5 c2 c1 sump sumn ncasc amp cm vcmref clo cli vdd 0 kc_bias
+* Pedestal trim at code 8, its set bit on the ramping supply
+xb ibg range vdd 0 0 0 t16 t5 t2 t1 c16 c5 c2 c1 sump sumn ncasc amp cm vcmref clo cli vdd 0 kc_bias
 vcoreloop clo cli 0
 vm16 t16 t16m 0
 

@@ -106,6 +106,11 @@ foreach dval 0 37.5u 75u
     meas ac fc_dm when mdm=0
     meas ac ph_dm find pdm when mdm=0
     meas ac dc_cm find mcm at=1k
+
+    * A negative re_cm means that the inner common-mode loop (output to the summing nodes through
+    * R_f, then the tails' output conductance) exceeds unity and the CMFB return ratio has flipped.
+    let rcm = real(tcm)
+    meas ac re_cm find rcm at=1k
     meas ac fc_cm when mcm=0
     meas ac ph_cm find pcm when mcm=0
     let pm_dm = 180+ph_dm
@@ -118,7 +123,7 @@ foreach dval 0 37.5u 75u
     if pm_cm > 360
       let pm_cm = pm_cm-360
     end
-    echo "case d=$dval csum=$cval vod=$s_vod vocm=$s_vocm dm: T0=$&dc_dm dB fc=$&fc_dm pm=$&pm_dm cm: T0=$&dc_cm dB fc=$&fc_cm pm=$&pm_cm"
+    echo "case d=$dval csum=$cval vod=$s_vod vocm=$s_vocm dm: T0=$&dc_dm dB fc=$&fc_dm pm=$&pm_dm cm: T0=$&dc_cm dB re=$&re_cm fc=$&fc_cm pm=$&pm_cm"
     set p_case = $curplot
     setplot $p_res
     let y_dm = {$p_case}.pm_dm

@@ -6,7 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet, output_folder, symbol  # noqa: E402
 
-PORTS = [("IBG", "in"), ("RANGE", "in"), ("ITAIL16", "out"), ("ITAIL5", "out"), ("ITAIL2", "out"),
+PORTS = [("IBG", "in"), ("RANGE", "in"), ("PTRIM3", "in"), ("PTRIM2", "in"), ("PTRIM1", "in"), ("PTRIM0", "in"),
+         ("ITAIL16", "out"), ("ITAIL5", "out"), ("ITAIL2", "out"),
          ("ITAIL1", "out"), ("IC16", "out"), ("IC5", "out"), ("IC2", "out"), ("IC1", "out"),
          ("SUMP", "out"), ("SUMN", "out"), ("NCASC", "out"), ("IAMP", "out"), ("ICMFB", "out"),
          ("VCMREF", "out"), ("LOOPO", "inout"), ("LOOPI", "inout"), ("VDD", "inout"), ("VSS", "inout")]
@@ -23,13 +24,17 @@ REFERENCE_L = 16
 CASCODE_L = 2
 # Cascode width per uA, at the density of the VCP diode
 CASCODE_DENSITY = 6.667
+# The 0.42/4 units sit higher on V_SG than the core's, so their cascodes run wider to give the units more V_SD
+WIDE_CASCODE = 3
 CORE_UA = 11.12
 CORE = dict(W=22, L=0.9)
 DECOUPLING = dict(W=22, L=22)
 COMPENSATION = dict(W=28, L=28)
-# Summing-node sinks: units per draw, 863 and 2213 units in all
-SUMP_DRAWS = [79] * 5 + [78] * 6
-SUMN_DRAWS = [277] * 5 + [276] * 3
+# Summing-node sinks: units per draw, 827 and 2182 units in all, with 36 and 31.5 more from the trim at code 8
+SUMP_DRAWS = [76] * 5 + [75] * 6
+SUMN_DRAWS = [273] * 6 + [272] * 2
+# Pedestal trim: half units (two sink units in series) per bit, 9 to a step of 0.25 uA
+PEDESTAL_TRIM = [9, 18, 36, 72]
 # Reference units under the cascode; the rest are plain diodes
 REFERENCE_CASCODED = 90
 # Bus pre-charge
@@ -71,9 +76,10 @@ class Bias:
         self.sheet.device("pfet_01v8_lvt", name, x, y, dict(S="VDD", G=gate, D=drain, B="VDD"),
                           note or f"{count} units", L=length, W=PMOS_W, mult=count)
 
-    def pcascode(self, name, x, y, source, drain, current, note="cascode at the VCP diode density", gate="VCP"):
+    def pcascode(self, name, x, y, source, drain, current, note="cascode at the VCP diode density", gate="VCP",
+                 density=CASCODE_DENSITY):
         self.sheet.device("pfet_01v8_lvt", name, x, y, dict(S=source, G=gate, D=drain, B="VDD"), note,
-                          L=CASCODE_L, W=round(CASCODE_DENSITY * current, 2))
+                          L=CASCODE_L, W=round(density * current, 2))
 
 
 def draw(sheet):
@@ -140,6 +146,26 @@ def draw(sheet):
               length=REFERENCE_L)
     bias.pcascode("MPCSC", column(9), row(9), "PSCX", "SB", 30, "as MPCDS", gate="VCQ")
 
+    # Pedestal trim
+    sheet.heading(column(22), row(4) + 40,
+                  "Pedestal trim: bit k steers 2^k x 0.25 uA to SUMP when set, to SUMN when clear")
+    for bit, count in enumerate(PEDESTAL_TRIM):
+        x = column(22 + bit)
+        sheet.device("pfet_01v8", f"MPPT{bit}", x, row(5), dict(S="VDD", G=f"PTRIM{bit}", D=f"PTRIMB{bit}", B="VDD"),
+                     "minimum inverter, static" if bit == 0 else "as MPPT0", L=0.15, W=0.84)
+        sheet.device("nfet_01v8", f"MNPT{bit}", x, row(6), dict(D=f"PTRIMB{bit}", G=f"PTRIM{bit}", S="VSS", B="VSS"),
+                     "minimum" if bit == 0 else "as MNPT0", L=0.15, W=0.42)
+        sheet.device("nfet_01v8", f"MSPT{bit}", x, row(7), dict(D="SP", G=f"PTRIM{bit}", S=f"TP{bit}", B="VSS"),
+                     "switch at 0.45 V: full gate drive" if bit == 0 else "as MSPT0", L=0.15, W=1)
+        sheet.device("nfet_01v8", f"MSNT{bit}", x + 260, row(7), dict(D="SN", G=f"PTRIMB{bit}", S=f"TP{bit}", B="VSS"),
+                     "as MSPT0", L=0.15, W=1)
+        sheet.device("nfet_01v8", f"MNPD{bit}", x, row(8), dict(D=f"TP{bit}", G="SB", S=f"TM{bit}", B="VSS"),
+                     f"{count} half units of the sink bus, {count / 36:g} uA" if bit else
+                     "half units: two sink units in series act as one of L 32 um at half the current, nine to 0.25 uA",
+                     mult=count, **NMOS_UNIT)
+        sheet.device("nfet_01v8", f"MNPE{bit}", x, row(9), dict(D=f"TM{bit}", G="SB", S="VSS", B="VSS"),
+                     f"lower half of MNPD{bit}", mult=count, **NMOS_UNIT)
+
     # Turnarounds and plain sinks
     sheet.heading(column(12), row(-1) + 40, "IBG turnarounds")
     bias.units("MNTA", column(12), row(1), "PDA", 90, "uncascoded: up without NCI, 5 uA")
@@ -151,7 +177,9 @@ def draw(sheet):
     # PMOS copies of IBG
     sheet.heading(column(12), row(2) + 40, "IBG copies on the PMOS side")
     bias.pmos("MPDA", column(12), row(3), "PDAX", 40, "LVT unit W/L 0.42/4, 62.5 nA: long L for copy accuracy", gate="PDA")
-    bias.pcascode("MPCDA", column(12), row(4), "PDAX", "PDA", 5)
+    bias.pcascode("MPCDA", column(12), row(4), "PDAX", "PDA", 5,
+                  f"{WIDE_CASCODE} times the VCP diode density: unit V_SD 0.27 V, not 0.2 V, at ff 85 C",
+                  density=WIDE_CASCODE * CASCODE_DENSITY)
     bias.pmos("MPDB", column(13), row(3), "PDBX", 80,
               "160 units of 0.42/16, 10 uA: strong inversion and area for the VCMREF copy", gate="PDB", length=REFERENCE_L)
     bias.pcascode("MPCDB", column(13), row(4), "PDBX", "PDB", 10, "as MPCDS", gate="VCQ")
@@ -161,9 +189,11 @@ def draw(sheet):
     for k, (tag, node, units, current, gate, note) in enumerate(copies):
         length = REFERENCE_L if gate == "PDB" else None
         bias.pmos(f"MP{tag}", column(14 + k), row(3), f"P{tag}X", units, note, gate=gate, length=length)
-        line = "VCQ" if gate == "PDB" else "VCP"
-        bias.pcascode(f"MPC{tag}", column(14 + k), row(4), f"P{tag}X", node, current,
-                      "as MPCDS" if line == "VCQ" else "cascode at the VCP diode density", gate=line)
+        if gate == "PDB":
+            bias.pcascode(f"MPC{tag}", column(14 + k), row(4), f"P{tag}X", node, current, "as MPCDS", gate="VCQ")
+        else:
+            bias.pcascode(f"MPC{tag}", column(14 + k), row(4), f"P{tag}X", node, current, "as MPCDA",
+                          density=WIDE_CASCODE * CASCODE_DENSITY)
     sheet.chain("RCM", "VCMREF", "VSS", 18, column(12), row(5), "VCMREF = 10 uA x 18 units = 0.9 V", UNIT_RESISTOR)
     sheet.chain("RNC", "NCASC", "NCM", 5, column(12), row(6), "25 kOhm", UNIT_RESISTOR)
     sheet.device("nfet_01v8", "MNNC", column(18), row(6), dict(D="NCM", G="NCM", S="VSS", B="VSS"),
@@ -227,8 +257,8 @@ def draw(sheet):
                  "overshoot at power-up", L=1, W=4)
     bias.pmos("MPFA", column(0), row(14), "FA", 40, "5 uA each", gate="PDA")
     bias.pmos("MPFB", column(1), row(14), "FB", 40, "as MPFA", gate="PDA")
-    bias.pcascode("MPCFA", column(0), row(15), "FA", "OA", 5)
-    bias.pcascode("MPCFB", column(1), row(15), "FB", "LOOPO", 5)
+    bias.pcascode("MPCFA", column(0), row(15), "FA", "OA", 5, "as MPCDA", density=WIDE_CASCODE * CASCODE_DENSITY)
+    bias.pcascode("MPCFB", column(1), row(15), "FB", "LOOPO", 5, "as MPCDA", density=WIDE_CASCODE * CASCODE_DENSITY)
     bias.cascode("MNCFA", column(2), row(15), "OA", "NFA", 2.5, "output swings 0.45 to 1.3 V")
     bias.cascode("MNCFB", column(3), row(15), "LOOPO", "NFB", 2.5)
     sheet.device("nfet_01v8", "MNFA", column(2), row(16), dict(D="NFA", G="OA", S="VSS", B="VSS"),

@@ -1,0 +1,2 @@
+* Held trim codes
+.param trim16=8 trim5=8 trim2=8 trim1=8 trimp=8.5

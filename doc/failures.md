@@ -80,6 +80,12 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Mirror length mismatch in the class-AB bias.** Bias mirrors at L = 2 um copied from the L = 1 um IAMP diode gave a ratio error that moved the output common mode to 0.99 V and cut the idle current about 20 %. Fix: every NMOS mirror of the amplifier is at L = 1 um.
 
+**Common-mode loop reversed by the tails.** The common-mode return ratio of the chain read -31.7 at 1 kHz at tt, so its 29 to 31 dB of "loop gain" was a reversed loop. The output common mode came back through R_f to the summing nodes, and the tails' output conductance (29 uS a side) turned it into first-stage current faster than the replica load (21 uS) took it away, an inner positive loop of about 6. Fix: a replica tail of 53 uA in place of 40 uA, so that the load tracks the tails (net -0.6 uS at tt), CMFB loads of 15.5 um in place of 28 um, and the CMFB degeneration cut from 5 to 1.7 kOhm. The chain's return ratio is now +108 to +188 at 1 kHz, 40.4 to 45.5 dB over the five corners.
+
+**Long tails made the common mode ring.** Tails and every NMOS mirror of the amplifier at L = 2 um (to cut offset and raise the slew rate) put a pair of right-half-plane poles in the amplifier's own common mode: the return ratio's phase rose through +180 degrees near 2.5 MHz, and at ss_hot both outputs fell to about 0 V and then jumped to 1.7 V after a 1.5 times full-scale pulse. The mechanism was not isolated further. Fix: the tails stay at L = 1 um.
+
+**Output common mode hanging on one finger.** With the inner common-mode loop at about 0.99 of unity at ff_hot, one finger more or less on the replica tail moved the output common mode from 0.920 to 0.944 V. Fix: the replica sits just past cancellation (inner loop slightly negative), not at it.
+
 ## kc_bias and kc_bandgap
 
 **Bandgap start-up left on when hot.** The detector on the bandgap's V_A node (W/L 1) tripped at 0.63 to 0.70 V, above V_A at 85 C, so the start-up kept injecting and IBG read up to 50% high at ff 85 C. Fix: a W/L 4 detector, tripping at 0.55 to 0.62 V, squared by two inverters.
@@ -117,3 +123,7 @@ Each failure met while the circuits were designed, with its cause and the fix no
 **Operating-point vectors frozen by reset.** Device vectors such as @m...[vds] saved before `reset` keep their old values, because reset rebuilds the devices. The headroom bench saves them after each reset.
 
 **Slices bench loading one shaper with four copies.** The four copies of the slice array each carry the input common-mode strings, and they hung on one 100 Ohm source, so every slice's gain read about 0.43 % low. Fix: one shaper for each copy.
+
+**Saves dropped by reset.** A `save` list given before `reset` is dropped, so the transfer, window and pulse benches kept every node of the chain (about 8000 vectors) and the catch currents read as constants. Fix: each bench gives its saves after each reset.
+
+**Phase margin past 360 degrees.** The loop script read the margin only at each unity-gain crossing, so a common-mode loop whose phase rose through +180 degrees with gain above 1 printed 414.9 degrees and passed. Fix: a phase beyond +-180 degrees anywhere the gain exceeds 1 counts as a negative margin.

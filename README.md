@@ -84,6 +84,7 @@ The product is the subcircuit `klocompander` in spice/klocompander.spice.
 | OUTP, OUTN | out | to the ADC, 0.9 V common mode, 2 pF per side |
 | RANGE | in | 0 selects curve B, 1 curve A (CMOS level) |
 | TRIM16_3 .. TRIM1_0 | in | gain trim code of each slice, 4 bits, 8 nominal (CMOS levels) |
+| PTRIM3 .. PTRIM0 | in | pedestal trim code, 4 bits, 8 in the middle, about 4.7 mV of output a step (CMOS levels) |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 doc/blocks.md gives each block's ports and bias currents.

@@ -48,6 +48,12 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Attenuating slice 2.** Taking slice 2's input from the common-mode strings cut its clipped residual at ff_hot, 1.71 V from 12.5 to 3.9 %, but doubled its 2/gm share, so its gain fell 0.5 to 1 % when hot and segment 3 read -4.3 % at ff_hot and 1.71 V. Reverted.
 
+**Clip current spread from the reference mirrors.** i_c is the small difference of the fold current and half the tail current, so the single-unit fold reference and tail copy, with ratio sigmas of 0.55 and 0.53 %, gave slice 16 a clip-current sigma of 1.50 uA of 22.3 uA, and the output at 300 GeV spread with a sigma of 25 mV over 30 mismatch samples at tt. Fix: the tails and the cascoded fold sources of slices 16 and 5 lengthened with W in step (tails 72/12 um, fold sources 128/8 and 80/10 um), which keeps their V_DSAT. The clip-current sigmas are now 0.72 and 0.45 uA, and the output at 300 GeV spreads with 15.9 mV.
+
+**Fold-source width against bandwidth.** Fold sources three times wider and longer in every slice cut the bandwidth to 23.3 MHz at ss_hot, against 28.7 MHz. Fix: their width is at most doubled.
+
+**Uncascoded fold sources slowed recovery.** Slice 2's fold sources at 138/12 um cut its clip-current sigma from 1.20 to 0.63 uA, but recovery from a 1.5 times full-scale pulse took 74.8 ns at tt, against 46.9 ns: slice 2 has no fold cascode, so its fold-source drains swing with the fold node and kick the large gate line of its fold reference. Fix: slices 2 and 1 keep fold sources of L = 4 um, and slice 2's clip current keeps a sigma of 1.10 uA.
+
 ## kc_sumamp and kc_cmfb
 
 **Latch with both outputs low.** The amplifier had a stable state with both outputs at 0 V: the summing nodes follow the output common mode through R_f, so low outputs cut off the input pair, the first stage rose and the output devices stayed off. Fix: NMOS pull-downs that keep the output PMOS conducting when the pair is off.
@@ -109,6 +115,12 @@ Each failure met while the circuits were designed, with its cause and the fix no
 **Model limits.** pfet_01v8 at L = 20 um stops the run at ss (Pclm negative), and a native device of W = 240 um has no model bin, so wide native devices are built from separate units.
 
 **Reference mirrors in triode.** The 0.42/16 um PMOS units that copy IBG into VCMREF, NCASC and the sink bus run at 0.26 to 0.40 V of V_DSAT, but their cascodes held them at 0.2 V, so they sat 0.06 to 0.2 V in triode at every corner. Fix: their cascodes take their gate from a second line, VCQ, 0.4 V below the supply; they now keep at least 0.048 V above V_DSAT at ff_hot. The LVT units of the core and of the IBG copies at L = 2 and 4 um stay within 0.03 V of V_DSAT at ff_hot with V_DS of 0.18 to 0.2 V, about 6 kT/q in weak inversion: a low-voltage cascode of LVT devices has no more room there.
+
+**No model bin for a long half unit.** A half unit of the pedestal trim drawn as one nfet_01v8 of L = 32 um stopped ngspice ("could not find a valid modelname"), because the model has no bin above L = 20 um. Fix: two 0.42/16 um units in series make each half unit.
+
+**Sinks on the IBG diode started slowly.** Taking the summing-node sinks straight from the IBG diode through one unit resistor cut their spread from 0.28 to 0.19 % of IBG in the block mismatch bench, but added about 110 pF to the IBG bus, and start-up at ss_cold took 11.8 us (9.2 us without the bus follower) against 5.1 us. The sinks' spread in the chain did not move, because it follows IBG from the bandgap (0.77 % sigma). Reverted: the sinks keep their own bus.
+
+**Uncascoded core diodes shifted the tails.** Removing the diode-side cascodes of the LVT core family gave every core device at least 0.049 V above V_DSAT at ff_hot, but the tails moved by -3.1 % (ff_hot) to -5.5 % (ss_cold), because in weak inversion the diode and its copies no longer had the same V_SD. Rejected; only the cascodes of the 0.42/4 um family were widened, which lifts those copies from -0.011 to at least +0.042 V of margin at ff_hot.
 
 ## Benches
 

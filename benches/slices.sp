@@ -76,11 +76,13 @@ foreach which 1 2
   * Catch devices, by name in the schematic
   save @m.x16.xslice16.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x16.xslice16.xmkn.msky130_fd_pr__nfet_03v3_nvt[id] @m.x5.xslice5.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x5.xslice5.xmkn.msky130_fd_pr__nfet_03v3_nvt[id] @m.x2.xslice2.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x2.xslice2.xmkn.msky130_fd_pr__nfet_03v3_nvt[id] @m.x1.xslice1.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] @m.x1.xslice1.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
   tran 0.2u 290u 0 0.2u
-  * Catch current from FN to FP
-  let catch16 = @m.x16.xslice16.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x16.xslice16.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
-  let catch5 = @m.x5.xslice5.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x5.xslice5.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
-  let catch2 = @m.x2.xslice2.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x2.xslice2.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
-  let catch1 = @m.x1.xslice1.xmkp.msky130_fd_pr__nfet_03v3_nvt[id] - @m.x1.xslice1.xmkn.msky130_fd_pr__nfet_03v3_nvt[id]
+  * Catch current of both devices
+  * Each device's id reads as its channel current in its own conducting direction, so the pair
+  * carries the sum of their magnitudes.
+  let catch16 = abs(@m.x16.xslice16.xmkp.msky130_fd_pr__nfet_03v3_nvt[id]) + abs(@m.x16.xslice16.xmkn.msky130_fd_pr__nfet_03v3_nvt[id])
+  let catch5 = abs(@m.x5.xslice5.xmkp.msky130_fd_pr__nfet_03v3_nvt[id]) + abs(@m.x5.xslice5.xmkn.msky130_fd_pr__nfet_03v3_nvt[id])
+  let catch2 = abs(@m.x2.xslice2.xmkp.msky130_fd_pr__nfet_03v3_nvt[id]) + abs(@m.x2.xslice2.xmkn.msky130_fd_pr__nfet_03v3_nvt[id])
+  let catch1 = abs(@m.x1.xslice1.xmkp.msky130_fd_pr__nfet_03v3_nvt[id]) + abs(@m.x1.xslice1.xmkn.msky130_fd_pr__nfet_03v3_nvt[id])
   wrdata slices_{$curve}.txt v(sig) i(vsp16) i(vsn16) i(vsp5) i(vsn5) i(vsp2) i(vsn2) i(vsp1) i(vsn1) v(ru) catch16 catch5 catch2 catch1
   echo "slices: curve $curve done"
 end

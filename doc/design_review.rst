@@ -84,13 +84,13 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Serious
      - The input cascode gate follows the input common mode (F2), and slice 1 takes its input through an attenuator (V2). Project rows hold the four gain rows, the headroom figures and the bandwidth at ff_hot and 1.71 V.
      - transfer and ac at ff_hot, vdd 1.71 (gain_seg1..4_ff_hot_1v71, bandwidth_ff_hot_1v71)
-     - Held for the plan. Segments 1 to 3 met (-1.88, -0.68, -2.46 %); segment 4 open at +12.8 %, from slice 2's clipped residual; headroom of slices 16, 5 and 2 open (-0.068, -0.032, -0.051 V); bandwidth met at 48.6 MHz.
+     - Held for the plan. Segments 1 to 3 met (-1.87, -0.78, -2.41 %); segment 4 open at +12.75 %, from slice 2's clipped residual; headroom of slices 16, 5 and 2 open (-0.062, -0.024, -0.051 V); bandwidth met at 48.8 MHz.
    * - Case 2
      - The ADC window leaves no room for mismatch: the pedestal's sigma shifts the whole curve, so a 3 sigma part clips below 300 GeV while every row passes.
      - Serious
-     - Not built yet: pedestal-trim pins steering current between the two sinks. A project row holds the window in each of 30 mismatch samples.
-     - window (adc_window_mismatch, 30 samples at tt)
-     - Held for the plan, and open: 2 of 30 samples at tt leave the window, the worst by 15.3 mV, because the span spreads from 1.478 to 1.550 V over the samples. Not yet run at the other corners; both are listed as pending.
+     - Pedestal-trim pins PTRIM3 to PTRIM0 steer current between the two sinks, 4.7 mV of output a step, and the trim search sets them at tt to centre the output. The span's spread came mostly from the slices' clip currents, the small difference of two large mirrored currents, so the tails and fold sources of slices 16 and 5 were lengthened. A project row holds the window in each of 30 mismatch samples at tt, ss_cold and ff_hot, codes held.
+     - window (adc_window_mismatch), trim (trim_codes)
+     - Held for the plan, and fixed: the least distance to the ADC's range over the 30 samples is 12.6 mV at tt, 13.8 mV at ss_cold and 16.3 mV at ff_hot, with the span from 1.463 to 1.536 V (was -15.3 mV at tt, span 1.478 to 1.550 V).
    * - Case 3
      - A start-up measurement that takes the transient's own final value passes a chip whose core never starts.
      - Serious
@@ -124,31 +124,31 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - A native NMOS catch from the falling fold node to the other, its gate set from a replica of the output cascode less a drop on unit resistors, so that it turns on with the cascode's cut-off; its gate held by 1.8 pF.
      - transfer (gain rows), slices (slice_residual, catch current), pulse (fold_drop)
-     - Segment 1 met at five corners (-1.02 % at ff_hot), segment 4 +3.57 % at ff_hot; slice_residual open at 3.67 % (slice 2, ff_hot); fold_drop open at 0.41 to 0.45 V; the catch current at balance is not yet printed by the slices bench.
+     - Segment 1 met at five corners (-1.07 % at ff_hot), segment 4 +3.67 % at ff_hot; the catch carries 0.060 % of slice 16's signal current at 0.1 GeV at ff_hot (row catch_leakage, slices bench run alone after the sign-off run); slice_residual open at 3.71 % (slice 2, ff_hot); fold_drop open at 0.40 to 0.45 V.
    * - F2
      - The input cascode gate follows VDD: at ff, 85 C, 1.71 V and input common mode 0.95 V slice 16's input devices sit in triode and segment 1 read -27 %.
      - Serious
      - The gate follows the input common mode, sensed by unit-resistor strings from INP and INN, through a native follower and a matched native diode.
      - transfer at ff_hot and 1.71 V (gain_seg1..4_ff_hot_1v71), headroom
-     - Segment 1 at ff_hot and 1.71 V reads -1.88 % (was -27 %). headroom_16 open: -0.027 V at ss_hot, -0.068 V at ff_hot and 1.71 V.
+     - Segment 1 at ff_hot and 1.71 V reads -1.87 % (was -27 %). headroom_16 open: -0.030 V at ss_hot, -0.062 V at ff_hot and 1.71 V.
    * - F3
      - The summing amplifier slews on a 300 GeV pulse: the pair switches fully for about 10 ns and the output slews at 95 mV/ns per side, then rings.
      - Serious
      - A class-AB output stage and a degenerated LVT pair with about 0.3 V of overdrive, which stays linear on a full-scale 1 ns step.
      - pulse (pulse_settle, pulse_recover), loop (stability_dm), benches/block/kc_sumamp_tran.sp
-     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench; stability_dm at least 59.5 deg. pulse_settle and pulse_recover open (+49.1 LSB and 61.2 ns at ss_hot).
+     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench and does not slew in the chain (its degeneration node moves at most 0.105 V of the 0.42 V that would switch it); stability_dm at least 57.5 deg. pulse_settle and pulse_recover open (+42.3 LSB and 58.9 ns at ss_hot), set by the slices' recovery.
    * - F4
      - Clipped fold nodes recover on i_c alone, 23 mV/ns, and the cascode-gate line with a 20 to 25 ns time constant.
      - Serious
      - Three times the current in the cascode-gate diode; a restore path for the fold nodes is not built yet.
      - pulse (pulse_settle, pulse_recover)
-     - Open: in a deck of the slice array alone at tt, run outside CI, the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +20.4 LSB at tt.
+     - Open: in a deck of the slice array alone at tt, run outside CI, the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +17.3 LSB at tt, +42.3 LSB at ss_hot, of which the slices' tail makes about nine tenths.
    * - F5
      - Noise is mostly the current sources: 1452 uV at tt, 80 % from tails, fold sources and sinks.
      - Stretch
      - None yet: the slices and sinks are not degenerated.
      - noise (stretch row)
-     - Missed: 1514 uV at tt, 1672 uV at ff_hot.
+     - Missed: 1514 uV at tt, 1676 uV at ff_hot.
    * - F6
      - Duplicate instance names in kc_slice (input devices and trim inverters).
      - Minor
@@ -158,9 +158,9 @@ The landed first cut was read as netlists and run at single corners, and the rev
    * - F7
      - kc_bias devices at the saturation edge: IBG copies 0.06 to 0.2 V in triode at every corner, core cascodes at V_DSAT at ff_hot.
      - Minor
-     - The 0.42/16 um IBG copies take their cascode gate from a second line 0.4 V below the supply. The LVT core and its 0.42/2 and 0.42/4 um copies are unchanged.
+     - The 0.42/16 um IBG copies take their cascode gate from a second line 0.4 V below the supply, and the cascodes of the 0.42/4 um copies are three times wider. The LVT core is unchanged.
      - an operating-point audit of every kc_bias device at ff_hot and ss_cold, run outside CI with signoff sim
-     - IBG copies at least 0.048 V above V_DSAT at ff_hot. The core and the 0.42/4 um copies stay -0.011 to +0.026 V from V_DSAT at ff_hot with V_DS of 0.18 to 0.2 V, in weak inversion; open.
+     - IBG copies at least 0.048 V and 0.42/4 um copies at least 0.042 V above V_DSAT at ff_hot. The core and its tail, IAMP and ICMFB copies stay 0.000 to +0.026 V from V_DSAT at ff_hot, in weak inversion; open, with three attempts in doc/failures.md.
    * - F8
      - The slices bench judged G in siemens, which hides the resistor drift (R_f 10.5 % low at ff_hot).
      - Minor
@@ -170,9 +170,9 @@ The landed first cut was read as netlists and run at single corners, and the rev
    * - F9
      - The summing-node common mode runs open loop, so a common-mode step of the slices converts to a few LSB of output.
      - Minor
-     - None yet; the class-AB amplifier keeps its tails at 0.29 V with the summing nodes at 0.55 V.
-     - pulse (pulse_recover)
-     - Not isolated; pulse_recover 48.8 ns at tt, 61.2 ns at ss_hot.
+     - The amplifier's own common-mode loop was found reversed (return ratio -31.7 at 1 kHz): the tails' output conductance outran the replica load. The replica now tracks the tails, and the CMFB loop gain is 40.4 to 45.5 dB, positive at every corner.
+     - loop (stability_cm), pulse (pulse_recover)
+     - Fixed in the loop; pulse_recover 47.5 ns at tt, 58.9 ns at ss_hot, set by the slices.
    * - F10
      - The schematics are grids of devices joined by net labels, and kc_bias and kc_bandgap are written by scripts.
      - Minor
@@ -184,31 +184,31 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Minor
      - Both records are read where the lone 1 GeV pulse's output peaks.
      - pulse (pulse_settle)
-     - Fixed in the measurement; pulse_settle now reads +20.4 LSB at tt with the new amplifier and slices, and stays open.
+     - Fixed in the measurement; pulse_settle reads +17.3 LSB at tt and stays open.
    * - V1
      - A catch driven from its own terminals cannot be both quiet (3.4 nA at balance at ff_hot) and stiff (79 uA): it needs at least 0.31 V of fold-node drop.
      - Serious
      - The catch is budgeted 0.35 V of drop; a catch with gain is the alternative.
      - pulse (fold_drop), slices (catch current at balance)
-     - fold_drop 0.41 to 0.45 V against the 0.35 V budget; open.
+     - fold_drop 0.40 to 0.45 V against the 0.35 V budget; open. The catch carries 0.060 % of the signal current at 0.1 GeV at ff_hot.
    * - V2
      - Slices 2 and 1 run out of stack at full scale at ss_hot, 1.71 V and input common mode 0.95 V.
      - Serious
      - Slices 2 and 1 have no native cascode and no fold cascode; slice 1 takes its input through an attenuator of unit resistors (half the swing, 0.8 of the common mode) with its degeneration halved.
      - headroom (headroom_2, headroom_1 and their ff_hot 1.71 V rows), gain_seg3 and gain_seg4 at ss_hot and ff_hot 1.71 V
-     - headroom_1 met at five corners (0.056 V at ss_cold) and at ff_hot and 1.71 V (0.079 V); headroom_2 open (-0.008 V at ss_hot, -0.051 V at ff_hot and 1.71 V). gain_seg3 met (-2.29 % at ss_hot); gain_seg4 met at five corners but +12.8 % at ff_hot and 1.71 V, from slice 2's residual.
+     - headroom_1 met at five corners (0.056 V at ss_cold) and at ff_hot and 1.71 V (0.079 V); headroom_2 open (-0.008 V at ss_hot, -0.051 V at ff_hot and 1.71 V). gain_seg3 met (-2.19 % at ss_hot); gain_seg4 met at five corners but +12.75 % at ff_hot and 1.71 V, from slice 2's residual.
    * - V3
      - The ADC window budget overflowed: 69.5 mV against 50 mV.
      - Serious
-     - One window sum with gain and knee drift at 1.5 % each after the tt trim, pedestal 10 mV after its trim; the pedestal trim is not built yet.
+     - One window sum with gain and knee drift at 1.5 % each after the tt trim, pedestal 10 mV after its trim; the pedestal trim centres the output at tt.
      - transfer (adc_window), window (adc_window_mismatch)
-     - adc_window met at five corners (36.7 mV at ff_cold); the segment drift over corners reaches 2.3 % (segment 3) and 3.6 % (segment 4), over the 1.5 % aimed at; adc_window_mismatch open.
+     - adc_window met at five corners (42.7 mV at ff_cold) and adc_window_mismatch in 30 samples at tt, ss_cold and ff_hot (12.6 mV at tt); the segment drift over corners reaches 2.2 % (segment 3) and 3.7 % (segment 4), over the 1.5 % aimed at.
    * - V4
      - A class-AB output stage alone does not stop the slewing: a Miller first stage at gm/I of 11 slews at 0.14 V/ns at ss_cold.
      - Serious
      - A degenerated first stage with about 0.3 V of overdrive on split tails.
      - benches/block/kc_sumamp_tran.sp at five corners, pulse
-     - In the block bench, outside CI: stage-1 rate on an overrange edge 0.26 to 0.30 V/ns at tt and ff, but 0.18 to 0.22 V/ns at ss_cold and ss_hot, where the pair does not switch fully; open.
+     - In the block bench, outside CI: stage-1 rate on an overrange edge 0.26 to 0.30 V/ns at tt and ff; at ss_cold and ss_hot 0.250 V/ns rising but 0.221 to 0.236 V/ns falling, where the loads take tail current; open, with three attempts in doc/failures.md. In the chain the first stage does not slew.
    * - V5
      - Degeneration alone cannot reach the noise budget: 1.12 mV remains with the sinks and the tails of slices 16 and 5 noiseless.
      - Stretch

@@ -18,7 +18,8 @@ GAINS = {16: 625e-6, 5: 195.3125e-6, 2: 78.125e-6, 1: 39.0625e-6}
 CLAMP_UA = {"b": {16: 11.02, 5: 17.29, 2: 27.15, 1: 25.4}, "a": {16: 26.04, 5: 15.10, 2: 14.32, 1: 25.4}}
 FULL_SCALE_V = 1.0
 GEV_PER_VOLT = 300.0
-# Inputs where the catch is judged: balance up to 1 GeV
+# Catch judged at 0.1 GeV, from a sweep with a point between balance and 1 GeV
+CATCH_GEV = 0.1
 CATCH_TOP_GEV = 1.0
 
 
@@ -62,13 +63,19 @@ def slice_figures(sweep, into_sump, into_sumn, curve, slice_gain, r_unit=UNIT_RE
 
 
 def catch_share(sweep, into_sump, into_sumn, catch):
-    """Catch current near balance as a percentage of the slice's signal current, from the slopes up to 1 GeV."""
+    """Catch current at 0.1 GeV as a percentage of the slice's signal current there, both taken from balance."""
+    sweep = np.asarray(sweep, dtype=float)
+    near = (sweep > 0) & (sweep <= CATCH_TOP_GEV / GEV_PER_VOLT)
+    if not np.any(near) or not np.any(sweep <= 0):
+        raise DataError("the sweep has no point at balance or none between balance and 1 GeV")
+    at = CATCH_GEV / GEV_PER_VOLT
     difference = np.asarray(into_sumn) - np.asarray(into_sump)
-    top = CATCH_TOP_GEV / GEV_PER_VOLT
-    signal = fit(sweep, difference, 0, top)[0]
+    balance = int(np.nonzero(sweep <= 0)[0][-1])
+    signal = np.interp(at, sweep[balance:], difference[balance:]) - difference[balance]
     if signal == 0:
-        raise DataError("the slice's signal current does not move near balance")
-    return 100 * abs(fit(sweep, catch, 0, top)[0] / signal)
+        raise DataError("the slice's signal current does not move at 0.1 GeV")
+    leak = np.interp(at, sweep[balance:], np.asarray(catch)[balance:]) - catch[balance]
+    return 100 * abs(leak / signal)
 
 
 def figures(records):

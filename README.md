@@ -1,6 +1,6 @@
 # klocompander
 
-klocompander is an analog block on SKY130 for a calorimeter readout. It folds a shaped pulse of 0.1 to 300 GeV into a 1.5 V differential span for a 10-bit ADC, along a piecewise-linear curve of four slopes (24, 8, 3 and 1 units). Four resistor-degenerated transconductance slices of gain 16, 5, 2 and 1 clip one after another; their currents add at the summing nodes of a fully differential transimpedance amplifier. RANGE selects one of two curves (A and B) by the slices' clip currents, and sixteen TRIM pins set each slice's gain in sixteen steps.
+klocompander is an analog block on SKY130 for a calorimeter readout. It folds a shaped pulse of 0.1 to 300 GeV into a 1.5 V differential span for a 10-bit ADC, along a piecewise-linear curve of four slopes (24, 8, 3 and 1 units). Four resistor-degenerated transconductance slices of gain 16, 5, 2 and 1 clip one after another; their currents add at the summing nodes of a fully differential transimpedance amplifier. RANGE selects one of two curves (A and B) by the slices' clip currents, sixteen TRIM pins set each slice's gain in sixteen steps, and four PTRIM pins centre the output in the ADC's range.
 
 The whole chain is in transistors at schematic level, with the trim codes found by a search at tt and held at every corner. Nothing is drawn yet.
 
@@ -30,45 +30,48 @@ INN --->|  native pairs, R_deg, fold and catch,   |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout yet), run by `signoff run signoff/klocompander.toml` on 2026-12-20, with the trim codes that the search found at tt (16: 8, 5: 9, 2: 9, 1: 7) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples at tt. Rows marked open stand in signoff/pending.
+Every figure below comes from the schematic netlists (no layout yet), run by `signoff run signoff/klocompander.toml` on 2026-12-20, with the trim codes that the search found at tt (16: 8, 5: 9, 2: 9, 1: 7, pedestal: 6) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples. Rows marked open stand in signoff/pending.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| gain_seg1 (24 units) | +-4 % | +0.23 % | -1.02 % ff_hot | met |
-| gain_seg2 (8 units) | +-4 % | -0.17 % | +0.60 % ff_hot, -0.59 % ss_cold | met |
-| gain_seg3 (3 units) | +-4 % | -0.31 % | -2.29 % ss_hot | met |
-| gain_seg4 (1 unit) | +-4 % | +0.62 % | +3.57 % ff_hot | met |
-| span | 1.47 to 1.53 V, tt | 1.504 V | | met |
-| adc_window | at least 0 mV | 39.5 mV | 36.7 mV ff_cold | met |
-| output_cm | 0.85 to 0.95 V | 0.899 V | 0.913 V ff_hot | met |
-| bandwidth | at least 25 MHz | 40.0 MHz | 28.7 MHz ss_hot | met |
-| pedestal, 30 samples | -0.80 to -0.70 V, tt | | -0.759 to -0.723 V | met |
-| power | at most 6 mW, tt | 4.11 mW | | met |
-| stability_dm | at least 45 deg | 67.7 deg | 59.5 deg ff_hot | met |
-| stability_cm | at least 45 deg | 63.1 deg | 55.8 deg ff_hot | met |
-| stability_ref | at least 45 deg | 62.0 deg | 60.9 deg ss_hot | met |
-| startup | at most 20 us | 4.03 us | 5.07 us ss_cold | met |
+| gain_seg1 (24 units) | +-4 % | +0.26 % | -1.07 % ff_hot | met |
+| gain_seg2 (8 units) | +-4 % | -0.18 % | -0.58 % ss_hot | met |
+| gain_seg3 (3 units) | +-4 % | -0.24 % | -2.19 % ss_hot | met |
+| gain_seg4 (1 unit) | +-4 % | +0.70 % | +3.67 % ff_hot | met |
+| span | 1.47 to 1.53 V, tt | 1.508 V | | met |
+| adc_window | at least 0 mV | 44.7 mV | 42.7 mV ff_cold | met |
+| output_cm | 0.85 to 0.95 V | 0.900 V | 0.924 V ff_hot | met |
+| bandwidth | at least 25 MHz | 39.9 MHz | 28.8 MHz ss_hot | met |
+| pedestal, 30 samples, before trim | -0.80 to -0.70 V, tt | | -0.760 to -0.728 V | met |
+| power | at most 6 mW, tt | 4.15 mW | | met |
+| stability_dm | at least 45 deg | 65.6 deg | 57.5 deg ff_hot | met |
+| stability_cm | at least 45 deg | 67.6 deg | 61.8 deg ff_cold | met |
+| stability_ref | at least 45 deg | 60.9 deg | 59.6 deg ss_hot | met |
+| startup | at most 20 us | 10.7 us | 13.7 us ss_cold | met |
 | resolution_a, resolution_b, model_agreement | | | | open: no model yet |
-| noise (stretch) | at most 800 uV | 1514 uV | 1672 uV ff_hot | missed, stretch |
+| noise (stretch) | at most 800 uV | 1514 uV | 1676 uV ff_hot | missed, stretch |
 
 Rows of the project's own:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| trim_codes (held codes that differ from the search) | 0 | 0 | | met |
-| headroom_16, headroom_5, headroom_2 (V_DS - V_DSAT up to the knee) | at least 0.05 V | -0.012, 0.025, 0.067 V | -0.027 V ss_hot, 0.004 V ss_cold, -0.008 V ss_hot | open |
+| trim_codes (held codes that differ from the search, of five) | 0 | 0 | | met |
+| adc_window_mismatch (30 samples at tt, ss_cold, ff_hot) | at least 0 mV | 12.6 mV | 12.6 mV tt sample 28 (13.8 ss_cold, 16.3 ff_hot) | met |
+| catch_leakage (catch current at 0.1 GeV, share of the signal current) | at most 0.1 % | | 0.060 % ff_hot, slice 16 | met (slices bench alone, after the sign-off run, with the catch reading corrected) |
+| summing_cm | 0.8 to 1.0 V | 0.908 V | 0.937 V ff_hot | met |
+| headroom_16, headroom_5, headroom_2 (V_DS - V_DSAT up to the knee) | at least 0.05 V | -0.015, 0.008, 0.067 V | -0.030, -0.006, -0.008 V ss_hot | open |
 | headroom_1 (to 300 GeV) | at least 0.05 V | 0.069 V | 0.056 V ss_cold | met |
-| fold_drop (fold node on a 300 GeV pulse) | at most 0.35 V | 0.441 V | 0.448 V ss_cold | open |
-| pulse_settle | +-1 LSB | +20.4 LSB | +49.1 LSB ss_hot | open |
-| pulse_recover | at most 50 ns | 48.8 ns | 61.2 ns ss_hot | open |
-| summing_cm | 0.8 to 1.0 V | 0.906 V | 0.924 V ff_hot | met |
-| slice_residual | +-0.3 % | 1.07 % | 3.67 % ff_hot | open |
-| adc_window_mismatch, 30 samples | at least 0 mV | | -15.3 mV (2 of 30 outside) | open |
-| gain_seg1..4 at ff, 85 C, 1.71 V | +-4 % | | -1.88, -0.68, -2.46, +12.8 % | segment 4 open |
-| headroom_16, _5, _2, _1 at ff, 85 C, 1.71 V | at least 0.05 V | | -0.068, -0.032, -0.051, 0.079 V | open but slice 1 |
-| bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 48.6 MHz | met |
+| fold_drop (fold node on a 300 GeV pulse) | at most 0.35 V | 0.435 V | 0.446 V ss_cold | open |
+| pulse_settle | +-1 LSB | +17.3 LSB | +42.3 LSB ss_hot | open |
+| pulse_recover | at most 50 ns | 47.5 ns | 58.9 ns ss_hot | open |
+| slice_residual | +-0.3 % | 1.08 % | 3.71 % ff_hot | open |
+| gain_seg1..4 at ff, 85 C, 1.71 V | +-4 % | | -1.87, -0.78, -2.41, +12.75 % | segment 4 open |
+| headroom_16, _5, _2, _1 at ff, 85 C, 1.71 V | at least 0.05 V | | -0.062, -0.024, -0.051, 0.079 V | open but slice 1 |
+| bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 48.8 MHz | met |
 
-The same run's knees at tt lie at 10.7, 53.3 and 208.5 GeV on curve B and at 24.8, 46.6 and 112.4 GeV on curve A.
+doc/corners.md gives each block's shortest bench at the crossed corners (slow silicon on 1.89 V, fast silicon on 1.71 V, transistors against the opposite passives), run outside CI by `make crossed`.
+
+The same run's knees at tt lie at 10.8, 53.5 and 208.6 GeV on curve B and at 24.9, 46.8 and 112.5 GeV on curve A.
 
 ![Transfer curves at tt](doc/transfer.png)
 
@@ -98,9 +101,9 @@ make all     # netlists every schematic and sets up the Python environment in bu
 make test    # unit tests of the measurement scripts
 ```
 
-`make sim` runs the transfer bench at tt, prints each curve's slopes and knees, and writes doc/transfer.png. `make signoff` runs `signoff run` on each configuration in signoff/.
+`make sim` runs the transfer bench at tt, prints each curve's slopes and knees, and writes doc/transfer.png. `make signoff` runs `signoff run` on each configuration in signoff/. `make crossed` runs the slices, headroom, loop, startup, ac and transfer benches at the crossed corners of benches/crossed.toml, outside CI.
 
-The held trim codes in benches/trim.spice come from the trim search. It simulates the chain at tt with every slice at codes 4, 8 and 12, fits each slice's gain against its code, and picks the codes, slice 1 first, that minimise the larger of the two curves' errors on each segment. After any change to the slices or the summing amplifier, run `build/venv/bin/python scripts/trim.py --write` to write the file again; the sign-off row trim_codes fails while the file and the search disagree.
+The held trim codes in benches/trim.spice come from the trim search. It simulates the chain at tt with every slice at codes 4, 8 and 12, fits each slice's gain against its code, and picks the codes, slice 1 first, that minimise the larger of the two curves' errors on each segment. It then measures the pedestal trim's step and picks the pedestal code that leaves the output farthest from both ends of the ADC's range on both curves. After any change to the slices, the summing amplifier or the bias, run `build/venv/bin/python scripts/trim.py --write` to write the file again; the sign-off row trim_codes fails while the file and the search disagree.
 
 ## Sign-off
 
@@ -112,10 +115,11 @@ The held trim codes in benches/trim.spice come from the trim search. It simulate
 |---|---|
 | xschem/ | leaf schematics and symbols: kc_slice, kc_slices, kc_sumamp, kc_cmfb, kc_bias, kc_bandgap |
 | xschem/draw/ | scripts that draw kc_bias and kc_bandgap |
-| benches/trim.spice | the held trim codes, written by scripts/trim.py |
+| benches/trim.spice | the held gain and pedestal trim codes, written by scripts/trim.py |
+| benches/crossed.toml | the crossed corners, for `make crossed` |
 | spice/klocompander.spice | the top level |
 | benches/ | ngspice decks: one per bench, the chain with its shaper and loads, the held trim codes, and block benches in benches/block |
 | scripts/ | measurements that read the benches' data |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their cases and the planted fault |
-| doc/ | blocks, design review, design failures, and the transfer plot written by `make sim` |
+| doc/ | blocks, design review, design failures, the crossed corners, and the transfer plot written by `make sim` |

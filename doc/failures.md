@@ -54,6 +54,8 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Uncascoded fold sources slowed recovery.** Slice 2's fold sources at 138/12 um cut its clip-current sigma from 1.20 to 0.63 uA, but recovery from a 1.5 times full-scale pulse took 74.8 ns at tt, against 46.9 ns: slice 2 has no fold cascode, so its fold-source drains swing with the fold node and kick the large gate line of its fold reference. Fix: slices 2 and 1 keep fold sources of L = 4 um, and slice 2's clip current keeps a sigma of 1.10 uA.
 
+**Start-up slower with the longer slice mirrors.** After the tails and fold sources of slices 16 and 5 were lengthened, the start-up row reads 10.7 us at tt and 13.7 us at ss_cold (sign-off), against 4.0 and 5.1 us before, still inside 20 us. The larger gate capacitance on the ITAIL and IC lines, charged from the bias currents, is the likely cause; it was not isolated.
+
 ## kc_sumamp and kc_cmfb
 
 **Latch with both outputs low.** The amplifier had a stable state with both outputs at 0 V: the summing nodes follow the output common mode through R_f, so low outputs cut off the input pair, the first stage rose and the output devices stayed off. Fix: NMOS pull-downs that keep the output PMOS conducting when the pair is off.
@@ -138,4 +140,42 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Saves dropped by reset.** A `save` list given before `reset` is dropped, so the transfer, window and pulse benches kept every node of the chain (about 8000 vectors) and the catch currents read as constants. Fix: each bench gives its saves after each reset.
 
+**Catch current read as a difference.** The slices bench first took the catch current as id of one catch device less id of its anti-parallel twin, but ngspice reports each device's id in its own conducting direction, so the two cancel and the figure read about 1e-11 %. Fix: the bench adds their magnitudes. The catch now reads 0.060 % of slice 16's signal current at 0.1 GeV at ff_hot.
+
 **Phase margin past 360 degrees.** The loop script read the margin only at each unity-gain crossing, so a common-mode loop whose phase rose through +180 degrees with gain above 1 printed 414.9 degrees and passed. Fix: a phase beyond +-180 degrees anywhere the gain exceeds 1 counts as a negative margin.
+
+## Rows still missed, and the attempts on them
+
+Each row below is missed on the schematic and listed in signoff/pending. The attempts are given in order with the figure that each gave and what limited it. Figures named "sign-off" come from `signoff run signoff/klocompander.toml` on 2026-12-20; the others from `signoff sim signoff/klocompander.toml BENCH --corner C` on a working copy with the change in place.
+
+**pulse_settle and pulse_recover** (limits +-1 LSB and 50 ns).
+1. Class-AB summing amplifier with a degenerated LVT first stage, read at the lone pulse's output peak (previous landing, sign-off): +20.4 LSB at tt and +49.1 LSB at ss_hot, recovery 48.8 and 61.2 ns. The amplifier no longer slews; the clipped slices' fold nodes recover on i_c alone.
+2. Common-mode loop of the amplifier closed with 40 dB (pulse bench at five corners): +21.1 LSB at tt and +49.1 LSB at ss_hot, 48.9 and 61.5 ns. Splitting the records into the summing-node difference and the rest gave the amplifier +2.7 and +3.1 LSB and the slices +10.4 and +38.5 LSB (tt and ss_hot, curve B); the amplifier's share tracks the slices' slow tail.
+3. Tails and fold sources of slices 16 and 5 lengthened (sign-off): +17.3 LSB at tt and +42.3 LSB at ss_hot, 47.5 and 58.9 ns. Larger fold sources in slice 2 as well (138/12 um) made recovery 74.8 ns at tt and were dropped. What remains is the fold nodes' recovery on i_c after the output cascodes cut off.
+4. Cascode-gate line VCP with twice the current (scratch deck of the chain at tt, curve B): VCP's overshoot after the pulse fell from +21 to +2 mV, but pulse_settle moved only from +14.2 to +13.4 LSB, and VCP's level fell 11 mV, which costs headroom; dropped. The slow tail is the clipped fold node recharging on i_c, not VCP.
+5. Narrower fold-cascode switch in slice 2 (23 to 9 um), whose triode channel put about 0.8 pF on the fold node (pulse bench): curve A at ss_hot +27.5 LSB and 46.5 ns, curve B +28.2 LSB and 58.9 ns, against +41.2 LSB before; at tt a 6 um switch took curve A from +17.4 to -4.4 LSB. It raised slice_residual to 3.76 % (6 um: 3.83 %) at ff_hot, over today's 3.71 %, so it was not kept.
+
+**fold_drop** (limit 0.35 V).
+1. Native catch with its gate one native V_GS above a replica of the output cascode (previous landing, sign-off): 0.41 to 0.45 V.
+2. Tails and fold sources of slices 16 and 5 lengthened (sign-off): 0.402 V at ff_hot to 0.446 V at ss_cold.
+3. Catch gate VK raised by 0.14 V in slices 16 and 5 (pulse bench): fold_drop 0.321 V at tt and 0.322 V at ss_hot, and curve B settles at tt (-1.8 LSB), but at ff_hot the catch conducts inside the linear range and slice 16's gain on curve B fell 8.3 % (slices bench). A raise of 0.074 V already leaks 0.67 % of the signal at ff_hot. The catch's threshold and the output cascode's cut-off drift apart over corners, so a catch driven from its own terminals cannot be both quiet and stiff; a catch with gain is not built.
+
+**headroom_16 and headroom_5** (limit 0.05 V, also at ff_hot on 1.71 V).
+1. Native input cascodes' gate referred to the input common mode (previous landing, sign-off): -0.027 V (slice 16, ss_hot) and 0.004 V (slice 5, ss_cold); -0.068 and -0.032 V at ff_hot on 1.71 V.
+2. Fold sources of every slice three times wider and longer, for less V_DSAT per unit of mismatch: the bandwidth fell to 23.3 MHz at ss_hot (ac bench), so it was dropped.
+3. Tails and fold sources lengthened with W in step, V_DSAT unchanged (sign-off): -0.030 and -0.006 V at ss_hot, -0.062 and -0.024 V at ff_hot on 1.71 V. At a slice's knee the unclipped side's fold source and fold cascode share 25 mV (ss_cold) to 47 mV (ff_hot, 1.71 V) of margin where both need 100 mV, so moving the fold cascode's gate helps one at the other's cost; at ff_hot on 1.71 V with input common mode 0.95 V the clipped side's input cascode limits (V_DS 0.05 V).
+
+**slice_residual and gain_seg4_ff_hot_1v71** (limits +-0.3 % and +-4 %).
+1. Native catch whose turn-on follows the output cascode's threshold (previous landing, sign-off): 3.67 % at ff_hot, +12.8 % at ff_hot on 1.71 V, both from slice 2 of curve B.
+2. Slice 2's fold sources lengthened to 184/16 um: 1.29 % at tt, against 1.07 %. The residual slope is 3.2 % of a unit at 0.80 V of input, 1.06 % at 0.90 V and 0.65 % at 1.0 V, so the soft cut-off of the clipped side's output cascode dominates, not the fold source's conductance.
+3. Slice 2's catch gate lowered (level shift 0.875 to 0.89 and 0.92 of its unit): 3.15 % at ff_hot, but knee 3 moved later and gain_seg4 at ss_hot reached +3.97 and +4.00 %; dropped. Sign-off now: 3.71 % and +12.75 %.
+
+**First-stage slew of the summing amplifier** (0.25 V/ns per side aimed at, block bench benches/block/kc_sumamp_tran.sp with the corner's models).
+1. Slew catches 2/1 to 20/1 um: -0.222/+0.250 V/ns at ss_cold and -0.218/+0.253 V/ns at ss_hot (falling/rising); the pair's off side keeps 5 % of the tail.
+2. Catches 40/1 um: -0.214/+0.256 V/ns at ss_cold, no better.
+3. Tails 168 to 200 uA with the NMOS mirrors at L = 2 um: -0.231/+0.251 and -0.196/+0.251 V/ns, about 4 % better, because the replica load grows with the tail; it also made the common mode ring (above) and was dropped. Kept: the 20/1 um catches, -0.236/+0.250 V/ns at ss_cold and -0.221/+0.251 V/ns at ss_hot. What limits the falling edge is the replica and CMFB loads, which take 16 and 49 uA of the tail current as the summing-node common mode rises.
+
+**Saturation margin of the kc_bias core at ff_hot** (0.05 V aimed at).
+1. A deeper cascode line for the 0.42/16 um IBG copies (previous landing): those copies at least 0.048 V above V_DSAT.
+2. Cascodes of the 0.42/4 um family three times wider: those copies from -0.011 to at least +0.042 V; kept.
+3. Diode-side cascodes of the LVT core removed: every core device at least 0.049 V, but the tails moved by -3.1 to -5.5 % over corners (above); dropped. The core, its tails and the IAMP and ICMFB copies stay 0.000 to +0.026 V above V_DSAT, because the diode's V_SG of 0.35 V is only twice V_DSAT there and the core amplifier's input range ends at 1.0 V at ss_cold.

@@ -124,7 +124,7 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - A native NMOS catch from the falling fold node to the other, its gate set from a replica of the output cascode less a drop on unit resistors, so that it turns on with the cascode's cut-off; its gate held by 1.8 pF.
      - transfer (gain rows), slices (slice_residual, catch current), pulse (fold_drop)
-     - Segment 1 met at five corners (-1.07 % at ff_hot), segment 4 +3.67 % at ff_hot; the catch carries 0.060 % of slice 16's signal current at 0.1 GeV at ff_hot (row catch_leakage, slices bench run alone after the sign-off run); slice_residual open at 3.71 % (slice 2, ff_hot); fold_drop open at 0.40 to 0.45 V.
+     - Segment 1 met at five corners (-1.07 % at ff_hot), segment 4 +3.67 % at ff_hot; the catch carries 0.060 % of slice 16's signal current at 0.1 GeV at ff_hot (row catch_leakage, clean-clone run of .ci/run); slice_residual open at 3.71 % (slice 2, ff_hot); fold_drop open at 0.40 to 0.45 V.
    * - F2
      - The input cascode gate follows VDD: at ff, 85 C, 1.71 V and input common mode 0.95 V slice 16's input devices sit in triode and segment 1 read -27 %.
      - Serious

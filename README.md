@@ -30,7 +30,7 @@ INN --->|  native pairs, R_deg, fold and catch,   |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout yet), run by `signoff run signoff/klocompander.toml` on 2026-12-20, with the trim codes that the search found at tt (16: 8, 5: 9, 2: 9, 1: 7, pedestal: 6) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples. Rows marked open stand in signoff/pending.
+Every figure below comes from the schematic netlists (no layout yet), run by `signoff run signoff/klocompander.toml` on 2026-12-20 (catch_leakage from the clean-clone run of .ci/run that followed its correction), with the trim codes that the search found at tt (16: 8, 5: 9, 2: 9, 1: 7, pedestal: 6) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples. Rows marked open stand in signoff/pending.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Rows of the project's own:
 |---|---|---|---|---|
 | trim_codes (held codes that differ from the search, of five) | 0 | 0 | | met |
 | adc_window_mismatch (30 samples at tt, ss_cold, ff_hot) | at least 0 mV | 12.6 mV | 12.6 mV tt sample 28 (13.8 ss_cold, 16.3 ff_hot) | met |
-| catch_leakage (catch current at 0.1 GeV, share of the signal current) | at most 0.1 % | | 0.060 % ff_hot, slice 16 | met (slices bench alone, after the sign-off run, with the catch reading corrected) |
+| catch_leakage (catch current at 0.1 GeV, share of the signal current) | at most 0.1 % | 0.0021 % | 0.060 % ff_hot, slice 16 | met |
 | summing_cm | 0.8 to 1.0 V | 0.908 V | 0.937 V ff_hot | met |
 | headroom_16, headroom_5, headroom_2 (V_DS - V_DSAT up to the knee) | at least 0.05 V | -0.015, 0.008, 0.067 V | -0.030, -0.006, -0.008 V ss_hot | open |
 | headroom_1 (to 300 GeV) | at least 0.05 V | 0.069 V | 0.056 V ss_cold | met |

@@ -23,7 +23,7 @@ benches/crossed.toml includes the project's sign-off configuration and adds the 
 
 ## Results
 
-Schematic netlists, run on 2026-12-20 by the command above (8 to 9 parallel simulations on 8 cores, about 20 minutes). The catch figure comes from a second run of the slices bench alone at the same corners (`signoff sim benches/crossed.toml slices --corner` and the eight corners), after its reading of the catch current was corrected.
+Schematic netlists, run on 2026-12-20 by the command above on 8 cores, about 20 minutes. The catch figure comes from a second run of the slices bench alone at the same corners (`signoff sim benches/crossed.toml slices --corner` and the eight corners), after its reading of the catch current was corrected.
 
 | row | limit | worst crossed corner | status |
 |---|---|---|---|
@@ -46,6 +46,6 @@ Schematic netlists, run on 2026-12-20 by the command above (8 to 9 parallel simu
 | headroom_1 | at least 0.05 V | 0.041 V ss_cold_rclow, 0.048 V ss_hot_rclow | missed at these two only |
 | catch_leakage | at most 0.1 % | 0.175 % ff_hot_rchigh (slice 16, curve B), 0.073 % ff_hot_1v71 | missed at ff_hot_rchigh |
 
-No block stops working at a crossed corner: every loop keeps at least 46.9 degrees, the chain starts within 12.9 us, and the output common mode and window hold. What fails is the clipped residual of slice 2 on fast silicon at 85 C, which reaches segment 4 when the resistors are high (ff_hot_rchigh) as well as on the lowest supply, and on slow silicon with low resistors at 85 C (ss_hot_rclow). The headroom of slices 2 and 1 runs short with low resistors on slow silicon, where the degeneration and attenuator drops are smallest for the same currents. The catch of slice 16 leaks 0.175 % of its signal current at 0.1 GeV on fast silicon at 85 C with high resistors (ff_hot_rchigh); the cause was not isolated. These cases stand in signoff/pending as crossed_gain_seg4, crossed_residual, crossed_headroom and crossed_catch, because the sign-off corners cannot name a resistor corner apart from its transistors.
+No block stops working at a crossed corner: every loop keeps at least 46.9 degrees, the chain starts within 12.9 us, and the output common mode and window hold. What fails is the clipped residual of slice 2 on fast silicon at 85 C, which reaches segment 4 when the resistors are high (ff_hot_rchigh) as well as on the lowest supply, and on slow silicon with low resistors at 85 C (ss_hot_rclow). The headroom of slices 2 and 1 runs short with low resistors on slow silicon: the fold sources (XMFP, XMFN) at input common mode 0.85 V limit at -20 C, and slice 2's INN-side tail (XMTN) at 0.85 V or its input device at 0.95 V at 85 C, as the headroom bench's log names them. The catch of slice 16 leaks 0.175 % of its signal current at 0.1 GeV on fast silicon at 85 C with high resistors (ff_hot_rchigh); the cause was not isolated. These cases stand in signoff/pending as crossed_gain_seg4, crossed_residual, crossed_headroom and crossed_catch. A project row can set a sign-off corner's supply or temperature, but not its resistor corner apart from its transistors, so the crossings of transistors against passives are listed rather than kept as rows; the case on 1.71 V at ff, 85 C is also a row (gain_seg4_ff_hot_1v71).
 
 The ss_cold_rclow and ss_hot_rclow corners give the thinnest differential margin of the summing amplifier (46.9 and 50.9 degrees), with low resistors on slow transistors; the cause was not isolated. In the same two runs the common-mode loop's phase dips to about 150 degrees below its crossover frequency while the gain is still above 1, and recovers to 52 and 56 degrees of margin at the crossover.

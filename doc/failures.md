@@ -165,6 +165,12 @@ Each row below is missed on the schematic and listed in signoff/pending. The att
 2. Fold sources of every slice three times wider and longer, for less V_DSAT per unit of mismatch: the bandwidth fell to 23.3 MHz at ss_hot (ac bench), so it was dropped.
 3. Tails and fold sources lengthened with W in step, V_DSAT unchanged (sign-off): -0.030 and -0.006 V at ss_hot, -0.062 and -0.024 V at ff_hot on 1.71 V. At a slice's knee the unclipped side's fold source and fold cascode share 25 mV (ss_cold) to 47 mV (ff_hot, 1.71 V) of margin where both need 100 mV, so moving the fold cascode's gate helps one at the other's cost; at ff_hot on 1.71 V with input common mode 0.95 V the clipped side's input cascode limits (V_DS 0.05 V).
 
+**headroom_2** (limit 0.05 V, also at ff_hot on 1.71 V). Today -0.008 V at ss_hot and -0.051 V at ff_hot on 1.71 V, both limited by the clipped side's input device (XMIP1) at curve B's knee with input common mode 0.95 V: its drain sits at VCP plus the cut-off output cascode's V_SG and its source one native V_GS below INP, 1.30 V there. Each attempt changed slice 2 alone and was run with the headroom bench at ss_hot and at ff_hot on 1.71 V.
+1. Catch gate raised about 0.05 V: -0.001 and -0.044 V. The fold node's fall at the knee is the output cascode's own cut-off, so the catch gains only 6 mV; raised further (with the attempts below) it took gain_seg4 at ff_hot to +10.2 %.
+2. Fold-node level raised by wider fold sources and VCP diode, with the input-cascode bias device widened to match: 0.017 and -0.030 V; pushed further (fold sources 92 um, VCP diode 52 um): 0.041 and -0.010 V, but ss_cold fell to 0.045 V, where the unclipped side's fold source (XMFN) limits.
+3. Pair overdrive raised (pair 75 to 38 um, degeneration unchanged) on top of 2: 0.049 V at ss_hot, 0.006 V at ff_hot on 1.71 V, 0.045 V at ss_cold; the input device's V_GS rose 35 mV but its V_DSAT 18 mV. Gains held (segment 4 at ff_hot on 1.71 V even fell from +12.75 to +4.7 %), bandwidth 28.4 MHz at ss_hot, but the row is still missed and ss_cold turned from met to missed, so slice 2 was left as it is.
+The native V_GS is smallest at ff_hot and the PMOS V_SG largest at ss_cold, so no fixed fold-node level serves ss_cold, ss_hot and ff_hot on 1.71 V; the stack of slice 2 itself must change (an attenuated input as in slice 1, a smaller tail and fold current, or a fold-node level that tracks the native V_GS).
+
 **slice_residual and gain_seg4_ff_hot_1v71** (limits +-0.3 % and +-4 %).
 1. Native catch whose turn-on follows the output cascode's threshold (previous landing, sign-off): 3.67 % at ff_hot, +12.8 % at ff_hot on 1.71 V, both from slice 2 of curve B.
 2. Slice 2's fold sources lengthened to 184/16 um: 1.29 % at tt, against 1.07 %. The residual slope is 3.2 % of a unit at 0.80 V of input, 1.06 % at 0.90 V and 0.65 % at 1.0 V, so the soft cut-off of the clipped side's output cascode dominates, not the fold source's conductance.

@@ -88,7 +88,7 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
    * - Case 2
      - The ADC window leaves no room for mismatch: the pedestal's sigma shifts the whole curve, so a 3 sigma part clips below 300 GeV while every row passes.
      - Serious
-     - Pedestal-trim pins PTRIM3 to PTRIM0 steer current between the two sinks, 4.7 mV of output a step, and the trim search sets them at tt to centre the output. The span's spread came mostly from the slices' clip currents, the small difference of two large mirrored currents, so the tails and fold sources of slices 16 and 5 were lengthened. A project row holds the window in each of 30 mismatch samples at tt, ss_cold and ff_hot, codes held.
+     - Pedestal-trim pins PTRIM3 to PTRIM0 steer current between the two sinks, 4.7 mV of output a step, and the trim search sets them at tt to centre the output. A regression over 30 mismatch samples of the chain at tt, run outside CI, put the span's spread mostly on the slices' clip currents, the small difference of two large mirrored currents, so the slices' tails and the fold sources of slices 16 and 5 were lengthened. A project row holds the window in each of 30 mismatch samples at tt, ss_cold and ff_hot, codes held.
      - window (adc_window_mismatch), trim (trim_codes)
      - Held for the plan, and fixed: the least distance to the ADC's range over the 30 samples is 12.6 mV at tt, 13.8 mV at ss_cold and 16.3 mV at ff_hot, with the span from 1.463 to 1.536 V (was -15.3 mV at tt, span 1.478 to 1.550 V).
    * - Case 3
@@ -136,13 +136,13 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - A class-AB output stage and a degenerated LVT pair with about 0.3 V of overdrive, which stays linear on a full-scale 1 ns step.
      - pulse (pulse_settle, pulse_recover), loop (stability_dm), benches/block/kc_sumamp_tran.sp
-     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench and does not slew in the chain (its degeneration node moves at most 0.105 V of the 0.42 V that would switch it); stability_dm at least 57.5 deg. pulse_settle and pulse_recover open (+42.3 LSB and 58.9 ns at ss_hot), set by the slices' recovery.
+     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench and does not slew in the chain (its degeneration node moves at most 0.105 V of the 0.42 V that would switch it, in the pulse bench at ss_hot run outside CI before the slices' mirrors were lengthened); stability_dm at least 57.5 deg. pulse_settle and pulse_recover open (+42.3 LSB and 58.9 ns at ss_hot), set by the slices' recovery.
    * - F4
      - Clipped fold nodes recover on i_c alone, 23 mV/ns, and the cascode-gate line with a 20 to 25 ns time constant.
      - Serious
      - Three times the current in the cascode-gate diode; a restore path for the fold nodes is not built yet.
      - pulse (pulse_settle, pulse_recover)
-     - Open: in a deck of the slice array alone at tt, run outside CI, the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +17.3 LSB at tt, +42.3 LSB at ss_hot, of which the slices' tail makes about nine tenths.
+     - Open: in a deck of the slice array alone at tt, run outside CI, the cascode-gate line moves 59 mV on a 300 GeV pulse instead of 140 mV, but the fold nodes still recover on i_c; pulse_settle +17.3 LSB at tt, +42.3 LSB at ss_hot. A split of the pulse bench's records at ss_hot, run outside CI before the slices' mirrors were lengthened, put +38.5 of +41.6 LSB on the slices' tail (curve B).
    * - F5
      - Noise is mostly the current sources: 1452 uV at tt, 80 % from tails, fold sources and sinks.
      - Stretch

@@ -157,6 +157,16 @@ class Garbled(unittest.TestCase):
             with redirect_stdout(io.StringIO()):
                 self.assertEqual(slices.main(["--dir", folder]), 1)
 
+    def test_missing_catch_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_records(folder, 0.85)
+            path = os.path.join(folder, "slices_a.txt")
+            lines = open(path).read().splitlines()
+            with open(path, "w") as stream:
+                stream.write("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+            with redirect_stdout(io.StringIO()):
+                self.assertEqual(slices.main(["--dir", folder]), 1)
+
     def test_missing_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             for curve in "ba":

@@ -6,7 +6,7 @@ import stat
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stdout
+from contextlib import contextmanager, redirect_stdout
 from pathlib import Path
 from unittest import mock
 
@@ -183,10 +183,10 @@ class Pedestal(unittest.TestCase):
             trim.pick_pedestal({"b": (-0.75, float("nan"))}, 0.005)
 
     def test_step_from_log(self):
-        self.assertAlmostEqual(trim.step_of(CASES / "trim_pedestal.log"), 0.0047, places=9)
+        self.assertAlmostEqual(trim.step_of(CASES / "trim_pedestal_step.txt"), 0.0047, places=9)
 
     def test_garbled_log_fails(self):
-        for name in ("trim_pedestal_garbled.log", "trim_pedestal_short.log", "trim_pedestal_missing.log"):
+        for name in ("trim_pedestal_step_garbled.txt", "trim_pedestal_step_short.txt", "trim_pedestal_step_missing.txt"):
             with self.assertRaises(DataError):
                 trim.step_of(CASES / name)
 
@@ -275,14 +275,20 @@ class Records(unittest.TestCase):
 class Simulator(unittest.TestCase):
     """A stand-in ngspice that fails or writes nothing."""
 
-    def run_with(self, script):
+    @contextmanager
+    def stand_in(self, script):
+        """A folder with the stand-in ngspice first on PATH."""
         with tempfile.TemporaryDirectory() as folder:
             tool = Path(folder) / "ngspice"
             tool.write_text("#!/bin/sh\n" + script + "\n")
             tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
             path = f"{folder}{os.pathsep}{os.environ.get('PATH', '')}"
             with mock.patch.dict(os.environ, {"PATH": path}), redirect_stdout(io.StringIO()):
-                trim.simulate(folder, Path(folder) / "header.spice", None, ["* wiring"], [("check", [8, 8, 8, 8])], "check")
+                yield folder
+
+    def run_with(self, script):
+        with self.stand_in(script) as folder:
+            trim.simulate(folder, Path(folder) / "header.spice", None, ["* wiring"], [("check", [8, 8, 8, 8])], "check")
 
     def test_failed_run(self):
         with self.assertRaises(DataError):
@@ -297,13 +303,8 @@ class Simulator(unittest.TestCase):
             self.run_with("exit 0")
 
     def step_with(self, script):
-        with tempfile.TemporaryDirectory() as folder:
-            tool = Path(folder) / "ngspice"
-            tool.write_text("#!/bin/sh\n" + script + "\n")
-            tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
-            path = f"{folder}{os.pathsep}{os.environ.get('PATH', '')}"
-            with mock.patch.dict(os.environ, {"PATH": path}), redirect_stdout(io.StringIO()):
-                return trim.measure_step(folder, Path(folder) / "header.spice", None, ["* wiring"], [8, 8, 8, 8])
+        with self.stand_in(script) as folder:
+            return trim.measure_step(folder, Path(folder) / "header.spice", None, ["* wiring"], [8, 8, 8, 8])
 
     def test_step_run(self):
         self.assertAlmostEqual(self.step_with("echo 'pedestal_code0 = -0.78'; echo 'pedestal_code15 = -0.705'"), 0.005)

@@ -353,7 +353,8 @@ N 520 480 520 510 {lab=SN}
 C {lab_pin.sym} 520 510 0 1 {name=l58 lab=SN}
 N 520 450 590 450 {lab=VSS}
 C {lab_pin.sym} 590 450 0 1 {name=l59 lab=VSS}
-T {Slew catch, 2 uA at balance (regular V_th):
+T {Slew catch, 2 uA at balance at tt, 1.5 to 3 uA
+over corners (regular V_th):
 it takes the far tail into D1P once the pair
 is overdriven, so stage 1 still switches both
 tails although RS drops only 0.25 V} 440 525 0 0 0.2 0.2 {}

@@ -64,7 +64,7 @@ Constant-gm core for the tails and amplifier biases, mirrors of IBG for the clam
 |---|---|---|
 | IBG | in | 10 uA, sourced by kc_bandgap |
 | RANGE | in | 0 selects curve B, 1 curve A |
-| PTRIM3 .. PTRIM0 | in | pedestal trim code, 8 in the middle; each step moves about 0.24 uA from the SUMN sink to the SUMP sink, which raises the differential output by about 4.7 mV |
+| PTRIM3 .. PTRIM0 | in | pedestal trim code, 8 in the middle; each step moves 0.235 uA from the SUMN sink to the SUMP sink at tt (benches/block/kc_bias_dc.sp), which raises the differential output by 4.70 mV (the trim search at tt, schematic) |
 | ITAIL16, ITAIL5, ITAIL2, ITAIL1 | out | I_T/8 of each slice (11.25, 5.625, 8.75, 8.0 uA at the core's nominal), sourced into the slices |
 | IC16, IC5, IC2, IC1 | out | i_c/8 of each slice for the selected curve, sunk from the slices |
 | SUMP, SUMN | out | summing-node sinks: sum(i_c) / 0.947 - 37.5 uA on SUMP, sum(i_c) / 0.947 + 37.5 uA on SUMN (47.76 and 122.24 uA at tt in benches/block/kc_bias_dc.sp), the common-mode current of the slices at trim code 8 plus or minus half the pedestal, at pedestal trim code 8 |

@@ -48,7 +48,7 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Attenuating slice 2.** Taking slice 2's input from the common-mode strings cut its clipped residual at ff_hot, 1.71 V from 12.5 to 3.9 %, but doubled its 2/gm share, so its gain fell 0.5 to 1 % when hot and segment 3 read -4.3 % at ff_hot and 1.71 V. Reverted.
 
-**Clip current spread from the reference mirrors.** i_c is the small difference of the fold current and half the tail current, so the single-unit fold reference and tail copy, with ratio sigmas of 0.55 and 0.53 %, gave slice 16 a clip-current sigma of 1.50 uA of 22.3 uA, and the output at 300 GeV spread with a sigma of 25 mV over 30 mismatch samples at tt. Fix: the tails and the cascoded fold sources of slices 16 and 5 lengthened with W in step (tails 72/12 um, fold sources 128/8 and 80/10 um), which keeps their V_DSAT. The clip-current sigmas are now 0.72 and 0.45 uA, and the output at 300 GeV spreads with 15.9 mV.
+**Clip current spread from the reference mirrors.** i_c is the small difference of the fold current and half the tail current, so the single-unit fold reference and tail copy, with ratio sigmas of 0.55 and 0.53 %, gave slice 16 a clip-current sigma of 1.50 uA of 22.3 uA, and the output at 300 GeV spread with a sigma of 25 mV over 30 mismatch samples at tt. Fix: the tails of every slice (72/12 and 36/12 um in slices 16 and 5, 62/20 and 57/20 um in slices 2 and 1) and the cascoded fold sources of slices 16 and 5 (128/8 and 80/10 um) lengthened with W in step, which keeps their V_DSAT. The clip-current sigmas are now 0.72 and 0.45 uA, and the output at 300 GeV spreads with 15.9 mV.
 
 **Fold-source width against bandwidth.** Fold sources three times wider and longer in every slice cut the bandwidth to 23.3 MHz at ss_hot, against 28.7 MHz. Fix: their width is at most doubled.
 
@@ -138,7 +138,7 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Slices bench loading one shaper with four copies.** The four copies of the slice array each carry the input common-mode strings, and they hung on one 100 Ohm source, so every slice's gain read about 0.43 % low. Fix: one shaper for each copy.
 
-**Saves dropped by reset.** A `save` list given before `reset` is dropped, so the transfer, window and pulse benches kept every node of the chain (about 8000 vectors) and the catch currents read as constants. Fix: each bench gives its saves after each reset.
+**Saves dropped by reset.** A `save` list given before `reset` is dropped, so the benches kept every node (8401 vectors in the slices bench) and the catch currents read as constants. Fix: each bench gives its saves after each reset.
 
 **Catch current read as a difference.** The slices bench first took the catch current as id of one catch device less id of its anti-parallel twin, but ngspice reports each device's id in its own conducting direction, so the two cancel and the figure read about 1e-11 %. Fix: the bench adds their magnitudes. The catch now reads 0.060 % of slice 16's signal current at 0.1 GeV at ff_hot.
 

@@ -1,4 +1,4 @@
-"""Pulse settling and overrange recovery"""
+"""Pulse settling, peak and overrange recovery"""
 
 import argparse
 import os
@@ -12,6 +12,7 @@ from wrdata import DataError, need, read  # noqa: E402
 
 
 SLICES = (16, 5, 2, 1)
+ADC_TOP = 0.8
 
 
 def fold_node(slice_gain, side):
@@ -62,6 +63,36 @@ def fold_drop(time, stimulus, node):
     return level - float(np.min(node[time >= start]))
 
 
+def first_pulse(time, stimulus):
+    """Samples from the record's start to where a second pulse starts, or to its end."""
+    time, stimulus = np.asarray(time), np.asarray(stimulus)
+    peak = np.max(stimulus)
+    if peak <= 0:
+        raise DataError("the stimulus has no pulse")
+    above = stimulus > 1e-6 * peak
+    starts = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    if above[0]:
+        raise DataError("the stimulus does not start at zero")
+    return slice(0, starts[1]) if len(starts) > 1 else slice(0, len(time))
+
+
+def static_output(static, level):
+    """Output at the end of the slow ramp's hold at the given input level."""
+    time, stimulus, output = static
+    held = np.nonzero(np.abs(stimulus - level) <= 1e-4 * max(abs(level), 1e-3))[0]
+    if len(held) < 2 or time[held[-1]] - time[held[0]] < 0.5e-6:
+        raise DataError(f"the static record does not hold the input at {level:.4g} V for 0.5 us")
+    return float(output[held[-1]])
+
+
+def peak_over(pulsed, static):
+    """Output's peak on the first pulse, and that peak less the static transfer at the input's peak, in V."""
+    time, stimulus, output = pulsed
+    window = first_pulse(time, stimulus)
+    top = float(np.max(output[window]))
+    return top, top - static_output(static, float(np.max(stimulus[window])))
+
+
 def recovery(over):
     """Time from the end of an overrange pulse until the output is back within 1 LSB of its level before it."""
     time, stimulus, output = over
@@ -81,6 +112,18 @@ def figures(folder):
         found[f"recover_{curve}_ns"] = recovery(record(folder, curve, "over")) * 1e9
         recoveries.append(found[f"recover_{curve}_ns"])
     found["settle_lsb"] = max(errors, key=abs)
+    peaks, overs = [], []
+    for curve in "ba":
+        static = record(folder, curve, "static")
+        for energy, case in (("300", "pair"), ("30", "mid")):
+            top, over = peak_over(record(folder, curve, case), static)
+            overs.append(over / LSB)
+            found[f"over_{energy}_{curve}_lsb"] = over / LSB
+            if energy == "300":
+                peaks.append(top)
+                found[f"peak_300_{curve}_v"] = top
+    found["peak_room_mv"] = (ADC_TOP - max(peaks)) * 1e3
+    found["peak_over_lsb"] = max(overs, key=abs)
     found["recover_ns"] = max(recoveries)
     for gain in SLICES:
         found[f"fold_drop_{gain}_v"] = drops[gain]

@@ -53,10 +53,17 @@ class Settle(unittest.TestCase):
 class Pulse(unittest.TestCase):
     FOLD_NAMES = [pulse.fold_node(gain, side) for gain in pulse.SLICES for side in "pn"]
 
-    def records(self, folder, tails, recoveries=None, drops=None, delay=0.0, shift=0.0):
+    STATIC_30, STATIC_300 = -0.215, 0.755
+
+    def records(self, folder, tails, recoveries=None, drops=None, delay=0.0, shift=0.0, peaks=None, mids=None):
         """Synthetic records: sin^2 pulses as the bench makes them, the output delayed by delay,
-        the pair's second pulse a further shift late, and slice 16's FP falling by drops[curve]."""
+        the pair's second pulse a further shift late, slice 16's FP falling by drops[curve], the
+        300 and 30 GeV outputs peaking at peaks[curve] and mids[curve], and a static ramp that
+        holds 0.1 and 1.0 V."""
         time = np.linspace(0, 150e-9, 6001)
+        slow = np.linspace(0, 10e-6, 2001)
+        steps = 0.1 * np.clip(slow / 2e-6, 0, 1) + 0.9 * np.clip((slow - 4e-6) / 4e-6, 0, 1)
+        static = np.interp(steps, [0, 0.1, 1.0], [-0.75, self.STATIC_30, self.STATIC_300])
 
         def hump(start):
             phase = np.clip((time - start) / 20e-9, 0, 1)
@@ -68,14 +75,19 @@ class Pulse(unittest.TestCase):
             single = 0.03 * hump(45e-9 + delay) - 0.75
             # Tail of the first pulse, constant over the second pulse
             pair = 0.03 * hump(45e-9 + delay + shift) - 0.75 + np.where(time > 40e-9, tail * LSB, 0)
+            pair += ((peaks or {}).get(curve, self.STATIC_300) + 0.75) * hump(24e-9)
+            mid_out = -0.75 + ((mids or {}).get(curve, self.STATIC_30) + 0.75) * hump(24e-9)
             over_in = 1.5 * hump(20e-9)
             end = pulse_end(time, over_in)
             over_out = -0.75 + np.where(time < end, over_in, 0.2 * np.exp(-np.maximum(time - end, 0) / recovery))
             folds = [np.full_like(time, 1.3) for _ in self.FOLD_NAMES]
             folds[0] = 1.3 - (drops or {}).get(curve, 0.1) * first
-            for case, stimulus, output in (("pair", first + second, pair), ("single", second, single), ("over", over_in, over_out)):
+            for case, stimulus, output in (("pair", first + second, pair), ("single", second, single),
+                                           ("mid", 0.1 * first, mid_out), ("over", over_in, over_out)):
                 write(os.path.join(folder, f"pulse_{curve}_{case}.txt"), ["time", "v(sig)", "v(outp)", "v(outn)"] + self.FOLD_NAMES,
                       [time, stimulus, 0.9 + output / 2, 0.9 - output / 2] + folds)
+            write(os.path.join(folder, f"pulse_{curve}_static.txt"), ["time", "v(sig)", "v(outp)", "v(outn)"],
+                  [slow, steps, 0.9 + static / 2, 0.9 - static / 2])
 
     def test_known_tail_and_recovery(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -113,6 +125,49 @@ class Pulse(unittest.TestCase):
             self.assertAlmostEqual(found["fold_drop_v"], 0.45, delta=1e-3)
             self.assertAlmostEqual(found["fold_drop_16_v"], 0.45, delta=1e-3)
             self.assertAlmostEqual(found["fold_drop_5_v"], 0.0, delta=1e-6)
+
+    def test_known_peak(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 0.0, "b": 0.0}, peaks={"a": 0.78, "b": 0.85}, mids={"a": -0.215, "b": -0.115})
+            found = pulse.figures(folder)
+        self.assertAlmostEqual(found["peak_room_mv"], -50.0, delta=0.1)
+        self.assertAlmostEqual(found["over_300_b_lsb"], 0.095 / LSB, delta=0.1)
+        self.assertAlmostEqual(found["over_300_a_lsb"], 0.025 / LSB, delta=0.1)
+        self.assertAlmostEqual(found["over_30_b_lsb"], 0.1 / LSB, delta=0.1)
+        self.assertAlmostEqual(found["over_30_a_lsb"], 0.0, delta=0.1)
+        self.assertAlmostEqual(found["peak_over_lsb"], 0.1 / LSB, delta=0.1)
+
+    def test_highest_peak_both_orders(self):
+        for peaks in ({"a": 0.70, "b": 0.83}, {"a": 0.83, "b": 0.70}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.records(folder, {"a": 0.0, "b": 0.0}, peaks=peaks)
+                found = pulse.figures(folder)
+            self.assertAlmostEqual(found["peak_room_mv"], -30.0, delta=0.1)
+            self.assertAlmostEqual(found["peak_over_lsb"], 0.075 / LSB, delta=0.1)
+
+    def test_room_below_the_range(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 0.0, "b": 0.0}, peaks={"a": 0.74, "b": 0.76})
+            self.assertAlmostEqual(pulse.figures(folder)["peak_room_mv"], 40.0, delta=0.1)
+
+    def test_missing_static_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 0.0, "b": 0.0})
+            os.remove(os.path.join(folder, "pulse_b_static.txt"))
+            with self.assertRaises(DataError):
+                pulse.figures(folder)
+
+    def test_static_record_without_the_level_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.records(folder, {"a": 0.0, "b": 0.0})
+            path = os.path.join(folder, "pulse_a_static.txt")
+            with open(path) as stream:
+                lines = stream.readlines()
+            # Cut the record before the hold at 1.0 V
+            with open(path, "w") as stream:
+                stream.writelines(lines[:1500])
+            with self.assertRaises(DataError):
+                pulse.figures(folder)
 
     def test_missing_fold_node_fails(self):
         with tempfile.TemporaryDirectory() as folder:

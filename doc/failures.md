@@ -56,6 +56,8 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Start-up slower with the longer slice mirrors.** After the tails and fold sources of slices 16 and 5 were lengthened, the start-up row reads 10.7 us at tt and 13.7 us at ss_cold (sign-off), against 4.0 and 5.1 us before, still inside 20 us. The larger gate capacitance on the ITAIL and IC lines, charged from the bias currents, is the likely cause; it was not isolated.
 
+**Bandwidth falling near the first break.** At 9 GeV on curve B, just below slice 16's break, the falling side's output cascode carries 1.5 uA (about 23 uS), and the chain's bandwidth read 22.9 MHz at ss_hot against 31.3 MHz at 0.1 GeV, because that cascode and the fold node's 317 fF make the slowest pole. The ac bench at 0.1 GeV and at half the break did not see it. Fix: slice 16's fold cascodes are drawn in two fingers that share their drain, which takes 46 fF of junction off each fold node (23.5 MHz), and its input cascodes are narrowed from 3 x 100 to 2 x 80 um (25.2 MHz; ac bench at ss_hot). About a third of the second step is the cascodes' drain capacitance; the rest was not isolated (200 fF taken off DP in a scratch deck moved nothing). The narrower cascodes cost 0.5 % of segment 1's gain at ss_hot, which the trim takes up, and headroom_16 at ss_hot moves from -0.030 to -0.032 V. Fold cascodes of 16.8/0.35 um and the same fingering in slice 5 gained little and were not kept; a scratch deck with ideal capacitance taken off the fold nodes needed about 115 fF per node for 25 MHz.
+
 ## kc_sumamp and kc_cmfb
 
 **Latch with both outputs low.** The amplifier had a stable state with both outputs at 0 V: the summing nodes follow the output common mode through R_f, so low outputs cut off the input pair, the first stage rose and the output devices stayed off. Fix: NMOS pull-downs that keep the output PMOS conducting when the pair is off.
@@ -175,6 +177,19 @@ The native V_GS is smallest at ff_hot and the PMOS V_SG largest at ss_cold, so n
 1. Native catch whose turn-on follows the output cascode's threshold (previous landing, sign-off): 3.67 % at ff_hot, +12.8 % at ff_hot on 1.71 V, both from slice 2 of curve B.
 2. Slice 2's fold sources lengthened to 184/16 um: 1.29 % at tt, against 1.07 %. The residual slope is 3.2 % of a unit at 0.80 V of input, 1.06 % at 0.90 V and 0.65 % at 1.0 V, so the soft cut-off of the clipped side's output cascode dominates, not the fold source's conductance.
 3. Slice 2's catch gate lowered (level shift 0.875 to 0.89 and 0.92 of its unit): 3.15 % at ff_hot, but knee 3 moved later and gain_seg4 at ss_hot reached +3.97 and +4.00 %; dropped. Sign-off now: 3.71 % and +12.75 %.
+
+**pulse_peak_room** (limit 0 mV). Before any change the pulse bench read -232 mV at tt (peaks of 0.922 V on curve B and 1.032 V on curve A), -235 mV at ss_hot and -303 mV at ff_cold.
+1. Fold-cascode switch of slices 2 and 1 narrowed from 23 and 21 um to 6 um (pulse bench). The peak rose on every corner, although settling and recovery improved:
+
+| Corner | peak_room_mv before | after | over_300_a_lsb before | after | settle_lsb before | after | recover_ns before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | -232 | -327 | 177 | 240 | +17.3 | +13.0 | 47.5 | 41.8 |
+| ss_hot | -235 | -317 | 183 | 238 | +42.3 | +25.3 | 58.9 | 58.6 |
+| ff_cold | -303 | -386 | 222 | 277 | +11.8 | -9.2 | 37.6 | 38.1 |
+
+2. Further cuts in a scratch deck of the pulse bench at tt (300 GeV pulse alone) went the same way. A switch of 2/0.15 um units in slices 2 and 1 gave peaks of 1.037 V (curve B) and 1.156 V (curve A). Slice 2 alone with that switch at 1 um, an input-cascode switch of 10 um and fold sources of 23/2 um gave 0.993 and 1.122 V, and its fold node still reached the catch only after the output had peaked.
+
+The slices' output currents in that deck show why. Below its break a slice's falling side turns down only as fast as its fold node discharges, so slices 2 and 1 lag the static transfer on the rising edge. At tt on curve A, 4 ns into the pulse (103 GeV), slice 2 delivers 5.7 uA against 26.5 uA static, and at the input's peak slice 1 delivers 20.3 uA against 39.0 uA. Past the peak the clipped slices over-deliver: 2 ns after it, slice 16 gives +5 uA, slice 5 gives +20 uA and slice 2 gives +20 uA over their clip levels of 52.0, 30.1 and 29.3 uA, and by the output's peak slice 2's fold node has fallen only 0.17 V of the 0.33 V that its catch needs. Because the output cascodes alone hold 133 fF, a smaller fold node removes the lag sooner than it brings in the catch, and the lag had been hiding part of the over-delivery. The fold sources of slices 2 and 1 move by less than 1 uA over the pulse, so they are no lever either. The switches were left at 23 and 21 um. The peak has to come down through the over-delivery of the clipped slices, which a faster catch would cut. Once the catch engages sooner, a smaller fold node in slice 2 is worth trying again.
 
 **First-stage slew of the summing amplifier** (0.25 V/ns per side aimed at, block bench benches/block/kc_sumamp_tran.sp with the corner's models).
 1. Slew catches 2/1 to 20/1 um: -0.222/+0.250 V/ns at ss_cold and -0.218/+0.253 V/ns at ss_hot (falling/rising); the pair's off side keeps 5 % of the tail.

@@ -215,3 +215,15 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Smaller tails in slices 2 and 1 and a fold-source stack with room for a resistor; not built yet.
      - noise (stretch row)
      - Missed: 1514 uV at tt.
+   * - Pulse peak
+     - A 300 GeV pulse peaked at +1.03 V at tt: until a clipped fold node fell 0.35 V, its catch stayed off.
+     - Serious
+     - A comparator per fold node drives the catch.
+     - pulse (pulse_peak_room)
+     - Open: -111 mV at tt.
+   * - Segment 1 top
+     - At 9 GeV on curve B, slice 16's starved cascode and fold node gave 22.9 MHz at ss_hot.
+     - Serious
+     - Two-finger fold cascodes, narrower input cascodes, smaller catch.
+     - ac (bandwidth_top)
+     - Met: 26.2 MHz at ss_hot.

@@ -160,13 +160,13 @@ Each row below is missed on the schematic and listed in signoff/pending. The att
 3. Tails and fold sources of slices 16 and 5 lengthened (sign-off): +17.3 LSB at tt and +42.3 LSB at ss_hot, 47.5 and 58.9 ns. Larger fold sources in slice 2 as well (138/12 um) made recovery 74.8 ns at tt and were dropped. What remains is the fold nodes' recovery on i_c after the output cascodes cut off.
 4. Cascode-gate line VCP with twice the current (scratch deck of the chain at tt, curve B): VCP's overshoot after the pulse fell from +21 to +2 mV, but pulse_settle moved only from +14.2 to +13.4 LSB, and VCP's level fell 11 mV, which costs headroom; dropped. The slow tail is the clipped fold node recharging on i_c, not VCP.
 5. Narrower fold-cascode switch in slice 2 (23 to 9 um), whose triode channel put about 0.8 pF on the fold node (pulse bench): curve A at ss_hot +27.5 LSB and 46.5 ns, curve B +28.2 LSB and 58.9 ns, against +41.2 LSB before; at tt a 6 um switch took curve A from +17.4 to -4.4 LSB. It raised slice_residual to 3.76 % (6 um: 3.83 %) at ff_hot, over today's 3.71 %, so it was not kept.
-6. Catch with gain, a comparator per fold node against VRT (pulse bench): +20.0 LSB at tt and +32.7 LSB at ss_hot, recovery 35.3 and 58.9 ns. Curve B settles better at tt (-3.5 against +12.6 LSB) but curve A a little worse (+20.0 against +17.3 LSB). Slice 2 still falls 0.18 V and recharges on i_c through its 0.8 pF switch channel.
+6. Catch with gain, a comparator per fold node against VRT (pulse bench): +20.0 LSB at tt and +32.7 LSB at ss_hot, recovery 35.3 and 58.9 ns; with slice 16's lighter fold node, +20.8 LSB at tt and +31.0 LSB at ss_hot, recovery 35.4 and 58.8 ns (clean-clone .ci/run of 2026-12-21). Curve B settles better at tt (-3.5 against +12.6 LSB) but curve A a little worse (+20.0 against +17.3 LSB). Slice 2 still falls 0.18 V and recharges on i_c through its 0.8 pF switch channel.
 
 **fold_drop** (limit 0.35 V).
 1. Native catch with its gate one native V_GS above a replica of the output cascode (previous landing, sign-off): 0.41 to 0.45 V.
 2. Tails and fold sources of slices 16 and 5 lengthened (sign-off): 0.402 V at ff_hot to 0.446 V at ss_cold.
 3. Catch gate VK raised by 0.14 V in slices 16 and 5 (pulse bench): fold_drop 0.321 V at tt and 0.322 V at ss_hot, and curve B settles at tt (-1.8 LSB), but at ff_hot the catch conducts inside the linear range and slice 16's gain on curve B fell 8.3 % (slices bench). A raise of 0.074 V already leaks 0.67 % of the signal at ff_hot. The catch's threshold and the output cascode's cut-off drift apart over corners, so a catch driven from its own terminals cannot be both quiet and stiff.
-4. Catch with gain (pulse bench): 0.343 V at tt and 0.344 V at ss_hot (slice 5), met. The fold node holds at VRT, and the rest is the comparator's delay of about 1 ns on the edge.
+4. Catch with gain (pulse bench): 0.343 V at tt and 0.344 V at ss_hot (slice 5); in the clean-clone .ci/run of 2026-12-21, 0.344 to 0.347 V at tt, ss_hot and ff_cold but 0.359 V at ss_cold (slice 5) and ff_hot (slice 16), so the row stays open. The fold node holds at VRT, and the rest is the comparator's delay of about 1 ns on the edge.
 
 **headroom_16 and headroom_5** (limit 0.05 V, also at ff_hot on 1.71 V).
 1. Native input cascodes' gate referred to the input common mode (previous landing, sign-off): -0.027 V (slice 16, ss_hot) and 0.004 V (slice 5, ss_cold); -0.068 and -0.032 V at ff_hot on 1.71 V.
@@ -183,7 +183,7 @@ The native V_GS is smallest at ff_hot and the PMOS V_SG largest at ss_cold, so n
 1. Native catch whose turn-on follows the output cascode's threshold (previous landing, sign-off): 3.67 % at ff_hot, +12.8 % at ff_hot on 1.71 V, both from slice 2 of curve B.
 2. Slice 2's fold sources lengthened to 184/16 um: 1.29 % at tt, against 1.07 %. The residual slope is 3.2 % of a unit at 0.80 V of input, 1.06 % at 0.90 V and 0.65 % at 1.0 V, so the soft cut-off of the clipped side's output cascode dominates, not the fold source's conductance.
 3. Slice 2's catch gate lowered (level shift 0.875 to 0.89 and 0.92 of its unit): 3.15 % at ff_hot, but knee 3 moved later and gain_seg4 at ss_hot reached +3.97 and +4.00 %; dropped. Sign-off now: 3.71 % and +12.75 %.
-4. Catch with gain (slices bench): the clipped fold node is held at VRT, so 0.84 % at ff_hot, 0.59 % at ss_hot and 0.58 % at tt, all from slice 2 of curve B. Slices 16 and 5 leave under 0.08 %.
+4. Catch with gain (slices bench): the clipped fold node is held at VRT, so 0.84 % at ff_hot, 0.59 % at ss_hot and 0.58 % at tt, all from slice 2 of curve B. Slices 16 and 5 leave under 0.08 %. The same catch took gain_seg4 at ff_hot on 1.71 V from +12.75 to +2.69 % (clean-clone .ci/run of 2026-12-21), so that row is met; headroom_5 at ff_hot on 1.71 V moved from -0.024 to -0.044 V in the same run, and the cause was not isolated.
 
 **pulse_peak_room** (limit 0 mV). With the native catch driven from its own terminals the pulse bench read -232 mV at tt (peaks of 0.922 V on curve B and 1.032 V on curve A), -235 mV at ss_hot and -303 mV at ff_cold.
 1. Fold-cascode switch of slices 2 and 1 narrowed from 23 and 21 um to 6 um (pulse bench). The peak rose on every corner, although settling and recovery improved:
@@ -199,7 +199,7 @@ The native V_GS is smallest at ff_hot and the PMOS V_SG largest at ss_cold, so n
 The slices' output currents in that deck show why. Below its break a slice's falling side turns down only as fast as its fold node discharges, so slices 2 and 1 lag the static transfer on the rising edge. At tt on curve A, 4 ns into the pulse (103 GeV), slice 2 delivers 5.7 uA against 26.5 uA static, and at the input's peak slice 1 delivers 20.3 uA against 39.0 uA. Past the peak the clipped slices over-deliver: 2 ns after it, slice 16 gives +5 uA, slice 5 gives +20 uA and slice 2 gives +20 uA over their clip levels of 52.0, 30.1 and 29.3 uA, and by the output's peak slice 2's fold node has fallen only 0.17 V of the 0.33 V that its catch needs. Because the output cascodes alone hold 133 fF, a smaller fold node removes the lag sooner than it brings in the catch, and the lag had been hiding part of the over-delivery. The fold sources of slices 2 and 1 move by less than 1 uA over the pulse, so they are no lever either. The switches were left at 23 and 21 um. The peak has to come down through the over-delivery of the clipped slices, which a faster catch would cut. Once the catch engages sooner, a smaller fold node in slice 2 is worth trying again.
 3. Catch with gain, VRT 4 units down RK, comparator tails of about 8 uA (scratch deck of the chain at tt): curve B +0.707 V, curve A +0.844 V, but the static output at 300 GeV fell from 0.755 to 0.72 V, because the clipped cascode still carries a few percent of i_c at VRT. With VRT 5 and 6 units down, curve A peaked at 0.900 and 0.945 V.
 4. VRT 5 units down with tails twice as large: curve A 0.888 V. A pair of 0.5/2 um or 1/1 um, which slows the comparator, gave 0.944 and 0.909 V. Slice 2's VRT moved up to about 0.14 V (kks 0.6) lowered the curve A peak by only 7 mV and the static output at 300 GeV by 40 mV, so it was dropped.
-5. Kept (pulse bench): -88 mV at tt (curve A +0.888 V, 93 LSB over the static transfer; curve B +0.759 V, 12 LSB over it) and -8 mV at ss_hot. On curve A, slice 2 breaks halfway up the edge, and its deficit of about 25 uA discharges 1.1 pF of fold node by 0.18 V before its catch conducts, so a narrower fold switch in slice 2 (attempt 1), which failed alone, is the next step with this catch.
+5. Kept (pulse bench): -88 mV at tt (curve A +0.888 V, 93 LSB over the static transfer; curve B +0.759 V, 12 LSB over it) and -8 mV at ss_hot. With slice 16's lighter fold node (bandwidth near the first break, above) the clean-clone .ci/run of 2026-12-21 read -111 mV at tt (curve A +0.911 V), -17 mV at ss_cold, -25 mV at ss_hot, -190 mV at ff_cold and -127 mV at ff_hot: a faster fold node lets more of the unclipped current through before the catch holds it, as in attempt 1. On curve A, slice 2 breaks halfway up the edge, and its deficit of about 25 uA discharges 1.1 pF of fold node by 0.18 V before its catch conducts, so a narrower fold switch in slice 2 (attempt 1), which failed alone, is the next step with this catch.
 
 **First-stage slew of the summing amplifier** (0.25 V/ns per side aimed at, block bench benches/block/kc_sumamp_tran.sp with the corner's models).
 1. Slew catches 2/1 to 20/1 um: -0.222/+0.250 V/ns at ss_cold and -0.218/+0.253 V/ns at ss_hot (falling/rising); the pair's off side keeps 5 % of the tail.

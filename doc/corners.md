@@ -23,7 +23,7 @@ benches/crossed.toml includes the project's sign-off configuration and adds the 
 
 ## Results
 
-Schematic netlists, run on 2026-12-20 by the command above on 8 cores, in 16 minutes. The catch figure comes from a second run of the slices bench alone at the same corners (`signoff sim benches/crossed.toml slices --corner` and the eight corners), after its reading of the catch current was corrected.
+Schematic netlists, run on 2026-12-20 by the command above on 8 cores, in 16 minutes. These figures predate the catch with gain and the lighter fold node of slice 16; the crossed corners were not run again since. The catch figure comes from a second run of the slices bench alone at the same corners (`signoff sim benches/crossed.toml slices --corner` and the eight corners), after its reading of the catch current was corrected.
 
 | row | limit | worst crossed corner | status |
 |---|---|---|---|

@@ -75,7 +75,7 @@ Rows of the project's own:
 
 The pulse rows use one sin^2 pulse over 20 ns, peaking 10 ns after it starts; pulse_settle follows it with a 1 GeV pulse 25 ns later. On such pulses the output's peak passes the ADC's +0.8 V range: a 300 GeV pulse peaks at +0.911 V on curve A and +0.788 V on curve B at tt, against +0.752 and +0.745 V on a slow ramp, because a slice that the pulse takes past its break clips only once its fold node has fallen to its catch's threshold. On a 30 GeV pulse the peak reads 19 LSB over the slow-ramp transfer on curve B at tt.
 
-doc/corners.md gives each block's shortest bench at the crossed corners (slow silicon on 1.89 V, fast silicon on 1.71 V, transistors against the opposite passives), run outside CI by `make crossed` before the catch had gain.
+doc/corners.md gives each block's shortest bench at the crossed corners (slow silicon on 1.89 V, fast silicon on 1.71 V, transistors against the opposite passives), run outside CI by `make crossed`.
 
 The same run's knees at tt lie at 10.8, 53.0 and 205.2 GeV on curve B and at 24.9, 46.3 and 110.5 GeV on curve A.
 

@@ -23,7 +23,7 @@ benches/crossed.toml includes the project's sign-off configuration and adds the 
 
 ## Results
 
-Schematic netlists with the catch with gain and the held codes 9 9 9 8 (pedestal 6), run on 2026-12-21 by the command above on 8 cores, in about 40 minutes. The run also repeats the project's rows at 1.71 V at every crossed corner; the table gives the corners themselves.
+Schematic netlists with the catch with gain and the held codes 9 9 9 8 (pedestal 6), run on 2026-12-21 by the command above on 8 cores, in 37 minutes. The run also repeats the project's rows at 1.71 V at every crossed corner; the table gives the corners themselves.
 
 | row | limit | worst crossed corner | status |
 |---|---|---|---|
@@ -35,7 +35,7 @@ Schematic netlists with the catch with gain and the held codes 9 9 9 8 (pedestal
 | adc_window | at least 0 mV | 35.5 mV ff_hot_rchigh | met |
 | output_cm | 0.85 to 0.95 V | 0.929 V ff_hot_rchigh and ff_hot_1v71 | met |
 | summing_cm | 0.8 to 1.0 V | 0.940 V ff_hot_rchigh | met |
-| bandwidth | at least 25 MHz | 32.0 MHz ss_hot_1v89 and ff_hot_rchigh | met |
+| bandwidth | at least 25 MHz | 32.0 MHz ff_hot_rchigh | met |
 | bandwidth_top | at least 25 MHz | 26.3 MHz ss_hot_1v89 | met |
 | stability_dm | at least 45 deg | 46.8 deg ss_cold_rclow | met |
 | stability_cm | at least 45 deg | 52.1 deg ss_cold_rclow | met |

@@ -39,7 +39,7 @@ Every figure below comes from the schematic netlists (no layout yet), run by the
 | gain_seg3 (3 units) | +-4 % | +0.36 % | -2.06 % ss_hot | met |
 | gain_seg4 (1 unit) | +-4 % | +0.41 % | -1.36 % ss_hot | met |
 | span | 1.47 to 1.53 V, tt | 1.504 V | | met |
-| adc_window (read from slow ramps) | at least 0 mV | 47.7 mV | 44.9 mV ff_cold | met on slow ramps; on a shaped pulse the output's peak passes +0.8 V below 300 GeV at tt, failing (pulse_peak_room) |
+| adc_window (read from slow ramps) | at least 0 mV | 47.7 mV | 44.9 mV ff_cold | met on slow ramps; on a shaped 300 GeV pulse the output's peak passes +0.8 V at every corner, failing (pulse_peak_room) |
 | output_cm | 0.85 to 0.95 V | 0.901 V | 0.924 V ff_hot | met |
 | bandwidth (read at 0.1 GeV and at half the first break) | at least 25 MHz | 43.8 MHz | 31.9 MHz ss_hot | met; near the first break see bandwidth_top |
 | pedestal, 30 samples, before trim | -0.80 to -0.70 V, tt | | -0.766 to -0.723 V | met |
@@ -73,7 +73,7 @@ Rows of the project's own:
 | headroom_16, _5, _2, _1 at ff, 85 C, 1.71 V | at least 0.05 V | | -0.069, -0.044, -0.054, 0.079 V | open but slice 1 |
 | bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 55.2 MHz | met |
 
-The pulse rows use one sin^2 pulse over 20 ns, peaking 10 ns after it starts; pulse_settle follows it with a 1 GeV pulse 25 ns later. On such pulses the output's peak passes the ADC's +0.8 V range: a 300 GeV pulse peaks at +0.911 V on curve A and +0.788 V on curve B at tt, against +0.752 and +0.745 V on a slow ramp, because a slice that the pulse takes past its break clips only once its fold node has fallen to its catch's threshold. On a 30 GeV pulse the peak reads 19 LSB over the slow-ramp transfer on curve B at tt.
+The pulse rows use one sin^2 pulse over 20 ns, peaking 10 ns after it starts; pulse_settle follows it with a 1 GeV pulse 25 ns later. A 300 GeV pulse peaks at +0.911 V on curve A and +0.788 V on curve B at tt, against +0.752 and +0.745 V on a slow ramp, because a slice that the pulse takes past its break clips only once its fold node has fallen to its catch's threshold. On a 30 GeV pulse the peak reads 19 LSB over the slow-ramp transfer on curve B at tt.
 
 doc/corners.md gives each block's shortest bench at the crossed corners (slow silicon on 1.89 V, fast silicon on 1.71 V, transistors against the opposite passives), run outside CI by `make crossed`.
 

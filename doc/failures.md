@@ -54,7 +54,7 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Uncascoded fold sources slowed recovery.** Slice 2's fold sources at 138/12 um cut its clip-current sigma from 1.20 to 0.63 uA, but recovery from a 1.5 times full-scale pulse took 74.8 ns at tt, against 46.9 ns: slice 2 has no fold cascode, so its fold-source drains swing with the fold node and kick the large gate line of its fold reference. Fix: slices 2 and 1 keep fold sources of L = 4 um, and slice 2's clip current keeps a sigma of 1.10 uA.
 
-**Catch too slow on a pulse.** A catch driven from its own terminals needs the clipped fold node to fall 0.33 to 0.39 V before it carries the excess, and on a 300 GeV pulse that charge comes out of the other side's cascode: the output peaked at +0.92 V (curve B) and +1.03 V (curve A) at tt, against a static +0.755 V. Fix: a catch with gain. Each fold node has a comparator (an LVT pair against VRT, a tap 5 units down the RK string, about 0.2 V under the replica level VRR, with an LVT PMOS mirror and a tail from ITAIL) that drives its own small native catch. The catch gate rests 0.7 to 0.9 V under the fold node, so the catch leaks far less than before, and the native level-shift diode, its current source and the 1.8 pF MIM are gone. The clipped output cascode still carries about 1 % of i_c at VRT, so every clip level and knee moved 0.6 to 1.8 % lower at tt and ff_hot.
+**Catch too slow on a pulse.** A catch driven from its own terminals needs the clipped fold node to fall 0.33 to 0.39 V before it carries the excess, and on a 300 GeV pulse that charge comes out of the other side's cascode: the output peaked at +0.92 V (curve B) and +1.03 V (curve A) at tt, against a static +0.755 V. Fix: a catch with gain. Each fold node has a comparator (an LVT pair against VRT, a tap 5 units down the RK string, about 0.2 V under the replica level VRR, with an LVT PMOS mirror and a tail from ITAIL) that drives its own small native catch. The catch gate rests 0.7 to 0.9 V under the fold node, so the catch leaks far less than before, and the native level-shift diode, its current source and the 1.8 pF MIM are gone. The clipped output cascode still carries about 1 % of i_c at VRT, so every clip level and knee moved 0.6 to 1.8 % lower at tt and ff_hot. This catch replaces the fixes of three notes above: the native catch with its level-shift diode and the 1.8 pF on its gate are gone, while the input cascode gate keeps its 1.25 pF.
 
 **Catch gate clamped too near the fold node.** A native follower from a tap 12 units down RK held each catch gate about 0.45 V under its fold node at rest, which shortened the gate's swing and took the curve A peak from 0.888 to 0.864 V (scratch deck at tt). The clamp holds the gate at a fixed level, though, so as the fold node fell the 0.2 V to VRT the catch crossed its threshold on its own: at ff_hot the catch carried 0.15 % of slice 5's signal at 0.1 GeV, and slice 2's clipped residual read 13.3 % (slices bench). Fix: no clamp. The pair's common source follows the fold node, so the resting gate does too.
 

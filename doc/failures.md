@@ -60,7 +60,18 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Start-up slower with the longer slice mirrors.** After the tails and fold sources of slices 16 and 5 were lengthened, the start-up row reads 10.7 us at tt and 13.7 us at ss_cold (sign-off), against 4.0 and 5.1 us before, still inside 20 us. The larger gate capacitance on the ITAIL and IC lines, charged from the bias currents, is the likely cause; it was not isolated.
 
-**Bandwidth falling near the first break.** At 9 GeV on curve B, just below slice 16's break, the falling side's output cascode carries 1.5 uA (about 23 uS), and the chain's bandwidth read 22.9 MHz at ss_hot against 31.3 MHz at 0.1 GeV, because that cascode and the fold node's 317 fF make the slowest pole. The ac bench at 0.1 GeV and at half the break did not see it. Fix: slice 16's fold cascodes are drawn in two fingers that share their drain, which takes 46 fF of junction off each fold node (23.5 MHz), and its input cascodes are narrowed from 3 x 100 to 2 x 80 um (25.2 MHz; ac bench at ss_hot). About a third of the second step is the cascodes' drain capacitance; the rest was not isolated (200 fF taken off DP in a scratch deck moved nothing). The narrower cascodes cost 0.5 % of segment 1's gain at ss_hot, which the trim takes up, and headroom_16 at ss_hot moves from -0.030 to -0.032 V. Fold cascodes of 16.8/0.35 um and the same fingering in slice 5 gained little and were not kept; a scratch deck with ideal capacitance taken off the fold nodes needed about 115 fF per node for 25 MHz.
+**Bandwidth falling near the first break.** At 9 GeV on curve B, just below slice 16's break, the falling side's output cascode carries 1.5 uA (about 23 uS), and with the fold node's 370 fF it makes the slowest pole: the chain read 22.9 MHz at ss_hot against 31.3 MHz at 0.1 GeV. The ac bench at 0.1 GeV and at half the break did not see it; bandwidth_top reads it at 9 GeV on curve B and 21 GeV on curve A. A change for this row that makes a listed row's figure more than a tenth worse is not kept.
+1. Slice 16's fold cascodes in two fingers that share their drain (23.5 MHz alone) and its input cascodes narrowed from 3 x 100 to 2 x 80 um: 26.2 MHz at ss_hot (ac bench and clean-clone .ci/run of 2026-12-21). It made pulse_peak_room worse at every corner and turned ss_cold from met to missed, so it was taken out. The pulse bench, same chain with codes 9 9 9 8 and pedestal 6, with only slice 16 changed:
+
+| Corner | pulse_peak_room with the change | slice 16 as before |
+|---|---|---|
+| tt | -111.0 mV | -95.4 mV |
+| ss_cold | -17.0 mV | +0.5 mV |
+| ss_hot | -24.7 mV | -14.5 mV |
+| ff_cold | -190.1 mV | -169.3 mV |
+| ff_hot | -127.1 mV | -96.4 mV |
+
+With slice 16 as before and the trim search run again (codes 8 9 9 8, pedestal 7), bandwidth_top reads 23.6 MHz at ss_hot and is listed.
 
 ## kc_sumamp and kc_cmfb
 
@@ -199,7 +210,7 @@ The native V_GS is smallest at ff_hot and the PMOS V_SG largest at ss_cold, so n
 The slices' output currents in that deck show why. Below its break a slice's falling side turns down only as fast as its fold node discharges, so slices 2 and 1 lag the static transfer on the rising edge. At tt on curve A, 4 ns into the pulse (103 GeV), slice 2 delivers 5.7 uA against 26.5 uA static, and at the input's peak slice 1 delivers 20.3 uA against 39.0 uA. Past the peak the clipped slices over-deliver: 2 ns after it, slice 16 gives +5 uA, slice 5 gives +20 uA and slice 2 gives +20 uA over their clip levels of 52.0, 30.1 and 29.3 uA, and by the output's peak slice 2's fold node has fallen only 0.17 V of the 0.33 V that its catch needs. Because the output cascodes alone hold 133 fF, a smaller fold node removes the lag sooner than it brings in the catch, and the lag had been hiding part of the over-delivery. The fold sources of slices 2 and 1 move by less than 1 uA over the pulse, so they are no lever either. The switches were left at 23 and 21 um. The peak has to come down through the over-delivery of the clipped slices, which a faster catch would cut. Once the catch engages sooner, a smaller fold node in slice 2 is worth trying again.
 3. Catch with gain, VRT 4 units down RK, comparator tails of about 8 uA (scratch deck of the chain at tt): curve B +0.707 V, curve A +0.844 V, but the static output at 300 GeV fell from 0.755 to 0.72 V, because the clipped cascode still carries a few percent of i_c at VRT. With VRT 5 and 6 units down, curve A peaked at 0.900 and 0.945 V.
 4. VRT 5 units down with tails twice as large: curve A 0.888 V. A pair of 0.5/2 um or 1/1 um, which slows the comparator, gave 0.944 and 0.909 V. Slice 2's VRT moved up to about 0.14 V (kks 0.6) lowered the curve A peak by only 7 mV and the static output at 300 GeV by 40 mV, so it was dropped.
-5. Kept (pulse bench): -88 mV at tt (curve A +0.888 V, 93 LSB over the static transfer; curve B +0.759 V, 12 LSB over it) and -8 mV at ss_hot. With slice 16's lighter fold node (bandwidth near the first break, above) the clean-clone .ci/run of 2026-12-21 read -111 mV at tt (curve A +0.911 V), -17 mV at ss_cold, -25 mV at ss_hot, -190 mV at ff_cold and -127 mV at ff_hot: a faster fold node lets more of the unclipped current through before the catch holds it, as in attempt 1. On curve A, slice 2 breaks halfway up the edge, and its deficit of about 25 uA discharges 1.1 pF of fold node by 0.18 V before its catch conducts, so a narrower fold switch in slice 2 (attempt 1), which failed alone, is the next step with this catch.
+5. Kept (pulse bench): -88 mV at tt (curve A +0.888 V, 93 LSB over the static transfer; curve B +0.759 V, 12 LSB over it) and -8 mV at ss_hot. A change to slice 16 for its bandwidth (bandwidth near the first break, above, attempt 1) took the peak room to -111 mV at tt; with it taken out, the pulse bench reads -94.6 mV at tt (curve A +0.895 V), +0.4 mV at ss_cold, -13.7 mV at ss_hot, -169.0 mV at ff_cold and -95.9 mV at ff_hot (codes 8 9 9 8, pedestal 7). On curve A, slice 2 breaks halfway up the edge, and its deficit of about 25 uA discharges 1.1 pF of fold node by 0.18 V before its catch conducts, so a narrower fold switch in slice 2 (attempt 1), which failed alone, is the next step with this catch.
 
 **First-stage slew of the summing amplifier** (0.25 V/ns per side aimed at, block bench benches/block/kc_sumamp_tran.sp with the corner's models).
 1. Slew catches 2/1 to 20/1 um: -0.222/+0.250 V/ns at ss_cold and -0.218/+0.253 V/ns at ss_hot (falling/rising); the pair's off side keeps 5 % of the tail.

@@ -220,10 +220,10 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - A comparator per fold node drives the catch.
      - pulse (pulse_peak_room)
-     - Open: -111 mV at tt.
+     - Open: -81 mV at tt.
    * - Segment 1 top
-     - At 9 GeV on curve B, slice 16's starved cascode and fold node gave 22.9 MHz at ss_hot.
+     - Slice 16's starved cascode near its break gave 22.9 MHz at ss_hot.
      - Serious
-     - Two-finger fold cascodes, narrower input cascodes, smaller catch.
+     - Lighter fold node in slice 16: two-finger fold cascodes, paired output cascode sources, 3 x 80 um input cascodes.
      - ac (bandwidth_top)
-     - Met: 26.2 MHz at ss_hot.
+     - Met: 25.7 MHz at ss_hot.

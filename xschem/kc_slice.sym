@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wpair=@wpair lpair=@lpair nfpair=@nfpair wicas=@wicas nficas=@nficas wnb=@wnb mdega=@mdega mdegb=@mdegb mdegc=@mdegc lunit=@lunit wtail=@wtail ltail=@ltail wtcas=@wtcas ltcas=@ltcas wfold=@wfold lfold=@lfold wfc=@wfc lfc=@lfc nffc=@nffc wvfc=@wvfc lvfc=@lvfc kbias=@kbias kref=@kref kcopy=@kcopy wcas=@wcas lcas=@lcas nmain=@nmain ncr=@ncr wvcp=@wvcp lvcp=@lvcp micas=@micas kvcp=@kvcp wnd=@wnd kns=@kns kka=@kka kks=@kks mkr=@mkr lkt=@lkt wkt=@wkt lkc=@lkc wkc=@wkc lkl=@lkl wkl=@wkl lcatch=@lcatch wcatch=@wcatch nfcatch=@nfcatch"
-template="name=x1 wpair=100 lpair=0.9 nfpair=8 wicas=100 nficas=8 wnb=1 mdega=32 mdegb=34 mdegc=35 lunit=9.5 wtail=24 ltail=4 wtcas=18 ltcas=0.5 wfold=64 lfold=4 wfc=24 lfc=0.5 nffc=1 wvfc=1.3 lvfc=2.5 kbias=0.25 kref=0.947 kcopy=0.9483 wcas=0.42 lcas=0.5 nmain=249 ncr=190 wvcp=1.8 lvcp=4 micas=1 kvcp=0.75 wnd=4 kns=0.41 kka=0.75 kks=0.68 mkr=71 lkt=2 wkt=24 lkc=0.5 wkc=2 lkl=0.5 wkl=2 lcatch=0.5 wcatch=10 nfcatch=2"
+format="@name @pinlist @symname wpair=@wpair lpair=@lpair nfpair=@nfpair wicas=@wicas nficas=@nficas wnb=@wnb mdega=@mdega mdegb=@mdegb mdegc=@mdegc lunit=@lunit wtail=@wtail ltail=@ltail wtcas=@wtcas ltcas=@ltcas wfold=@wfold lfold=@lfold wfc=@wfc lfc=@lfc nffc=@nffc wvfc=@wvfc lvfc=@lvfc kbias=@kbias kref=@kref kcopy=@kcopy wcas=@wcas lcas=@lcas nmain=@nmain kshare=@kshare ncr=@ncr wvcp=@wvcp lvcp=@lvcp micas=@micas kvcp=@kvcp wnd=@wnd kns=@kns kka=@kka kks=@kks mkr=@mkr lkt=@lkt wkt=@wkt lkc=@lkc wkc=@wkc lkl=@lkl wkl=@wkl lcatch=@lcatch wcatch=@wcatch nfcatch=@nfcatch"
+template="name=x1 wpair=100 lpair=0.9 nfpair=8 wicas=100 nficas=8 wnb=1 mdega=32 mdegb=34 mdegc=35 lunit=9.5 wtail=24 ltail=4 wtcas=18 ltcas=0.5 wfold=64 lfold=4 wfc=24 lfc=0.5 nffc=1 wvfc=1.3 lvfc=2.5 kbias=0.25 kref=0.947 kcopy=0.9483 wcas=0.42 lcas=0.5 nmain=249 kshare=1 ncr=190 wvcp=1.8 lvcp=4 micas=1 kvcp=0.75 wnd=4 kns=0.41 kka=0.75 kks=0.68 mkr=71 lkt=2 wkt=24 lkc=0.5 wkc=2 lkl=0.5 wkl=2 lcatch=0.5 wcatch=10 nfcatch=2"
 }
 V {}
 S {}

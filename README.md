@@ -61,7 +61,7 @@ Rows of the project's own:
 | adc_window_mismatch (30 samples at tt, ss_cold, ff_hot) | at least 0 mV | 24.9 mV | 24.6 mV ss_cold (25.8 ff_hot) | met |
 | catch_leakage (catch current at 0.1 GeV, share of the signal current) | at most 0.1 % | 4e-9 % | 7e-6 % ff_hot | met |
 | summing_cm | 0.8 to 1.0 V | 0.908 V | 0.936 V ff_hot | met |
-| bandwidth_top (9 GeV on curve B, 21 GeV on curve A) | at least 25 MHz | 33.4 MHz | 23.6 MHz ss_hot | open |
+| bandwidth_top (9 GeV on curve B, 21 GeV on curve A) | at least 25 MHz | 36.2 MHz | 25.7 MHz ss_hot | met |
 | headroom_16, headroom_5, headroom_2 (V_DS - V_DSAT up to the knee) | at least 0.05 V | -0.017, 0.008, 0.067 V | -0.032, -0.006, -0.010 V ss_hot | open |
 | headroom_1 (to 300 GeV) | at least 0.05 V | 0.069 V | 0.056 V ss_cold | met |
 | fold_drop (fold node on a 300 GeV pulse) | at most 0.35 V | 0.345 V | 0.359 V ff_hot | open |

@@ -54,7 +54,7 @@ signoff: netlists venv
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-# Each block's shortest bench, the bandwidth and the transfer at the crossed corners, outside CI (37 minutes on 8 cores on 2026-12-21)
+# Each block's shortest bench, the bandwidth and the transfer at the crossed corners, outside CI (25 to 37 minutes on 8 cores on 2026-12-21)
 CROSSED := ss_cold_1v89,ss_hot_1v89,ff_hot_1v71,ff_cold_1v71,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
 crossed: netlists venv
 	signoff sim benches/crossed.toml slices headroom loop startup ac transfer --corner $(CROSSED) --out $(BUILD)/crossed

@@ -23,26 +23,26 @@ benches/crossed.toml includes the project's sign-off configuration and adds the 
 
 ## Results
 
-Schematic netlists with the catch with gain and the held codes 9 9 9 8 (pedestal 6), run on 2026-12-21 by the command above on 8 cores, in 37 minutes. The run also repeats the project's rows at 1.71 V at every crossed corner; the table gives the corners themselves.
+Schematic netlists with slice 16's lighter fold node and the held codes 8 9 9 8 (pedestal 7), run on 2026-12-21 by the command above on 8 cores, in 25 minutes. The run also repeats the project's rows at 1.71 V at every crossed corner; the table gives the corners themselves.
 
 | row | limit | worst crossed corner | status |
 |---|---|---|---|
-| gain_seg1 | +-4 % | -1.40 % ff_hot_1v71 | met |
+| gain_seg1 | +-4 % | -1.55 % ff_hot_1v71 | met |
 | gain_seg2 | +-4 % | -1.77 % ff_hot_1v71 | met |
-| gain_seg3 | +-4 % | -2.90 % ff_hot_1v71, -2.81 % ss_hot_rclow | met |
-| gain_seg4 | +-4 % | +2.69 % ff_hot_1v71, -2.30 % ss_hot_rclow | met |
-| span | 1.47 to 1.53 V | 1.483 to 1.522 V | met |
-| adc_window | at least 0 mV | 35.5 mV ff_hot_rchigh | met |
-| output_cm | 0.85 to 0.95 V | 0.929 V ff_hot_rchigh and ff_hot_1v71 | met |
+| gain_seg3 | +-4 % | -2.91 % ff_hot_1v71, -2.82 % ss_hot_rclow | met |
+| gain_seg4 | +-4 % | +2.69 % ff_hot_1v71, -2.31 % ss_hot_rclow | met |
+| span | 1.47 to 1.53 V | 1.481 to 1.517 V | met |
+| adc_window | at least 0 mV | 40.3 mV ff_hot_rchigh | met |
+| output_cm | 0.85 to 0.95 V | 0.929 V ff_hot_rchigh | met |
 | summing_cm | 0.8 to 1.0 V | 0.940 V ff_hot_rchigh | met |
-| bandwidth | at least 25 MHz | 32.0 MHz ff_hot_rchigh | met |
-| bandwidth_top | at least 25 MHz | 26.3 MHz ss_hot_1v89 | met |
+| bandwidth | at least 25 MHz | 31.8 MHz ff_hot_rchigh | met |
+| bandwidth_top | at least 25 MHz | 26.0 MHz ss_hot_1v89 | met |
 | stability_dm | at least 45 deg | 46.8 deg ss_cold_rclow | met |
 | stability_cm | at least 45 deg | 52.1 deg ss_cold_rclow | met |
 | stability_ref | at least 45 deg | 55.3 deg ff_cold_rchigh | met |
 | startup | at most 20 us | 12.9 us ss_cold_1v89 | met |
 | slice_residual | +-0.3 % | 1.04 % ff_hot_1v71, 0.92 % ss_hot_rclow | missed, as at the sign-off corners |
-| headroom_16, headroom_5 | at least 0.05 V | -0.069, -0.044 V ff_hot_1v71 | missed, as at the sign-off corners |
+| headroom_16, headroom_5 | at least 0.05 V | -0.073, -0.044 V ff_hot_1v71 (-0.059, -0.024 V ss_hot_rclow) | missed, as at the sign-off corners |
 | headroom_2 | at least 0.05 V | -0.054 V ff_hot_1v71, -0.021 V ss_hot_rclow, 0.040 V ss_cold_rclow | missed |
 | headroom_1 | at least 0.05 V | 0.041 V ss_cold_rclow, 0.048 V ss_hot_rclow | missed at these two only |
 | catch_leakage | at most 0.1 % | 1.8e-5 % ff_hot_rchigh | met |

@@ -60,7 +60,7 @@ Each failure met while the circuits were designed, with its cause and the fix no
 
 **Start-up slower with the longer slice mirrors.** After the tails and fold sources of slices 16 and 5 were lengthened, the start-up row reads 10.7 us at tt and 13.7 us at ss_cold (sign-off), against 4.0 and 5.1 us before, still inside 20 us. The larger gate capacitance on the ITAIL and IC lines, charged from the bias currents, is the likely cause; it was not isolated.
 
-**Bandwidth falling near the first break.** At 9 GeV on curve B, just below slice 16's break, the falling side's output cascode carries 1.5 uA (about 23 uS), and with the fold node's 370 fF it makes the slowest pole: the chain read 22.9 MHz at ss_hot against 31.3 MHz at 0.1 GeV. The ac bench at 0.1 GeV and at half the break did not see it; bandwidth_top reads it at 9 GeV on curve B and 21 GeV on curve A. A change for this row that makes a listed row's figure more than a tenth worse is not kept.
+**Bandwidth falling near the first break.** At 9 GeV on curve B, just below slice 16's break, the falling side's output cascode carries 1.5 uA (about 23 uS), and with the fold node's capacitance (about 370 fF, the sum of its devices' capacitances at ss_hot) it makes the slowest pole: the chain read 22.9 MHz at ss_hot against 31.3 MHz at 0.1 GeV. The ac bench at 0.1 GeV and at half the break did not see it; bandwidth_top reads it at 9 GeV on curve B and 21 GeV on curve A. A change for this row that makes a listed row's figure more than a tenth worse is not kept.
 1. Slice 16's fold cascodes in two fingers that share their drain (23.5 MHz alone) and its input cascodes narrowed from 3 x 100 to 2 x 80 um: 26.2 MHz at ss_hot (ac bench and clean-clone .ci/run of 2026-12-21). It made pulse_peak_room worse at every corner and turned ss_cold from met to missed, so it was taken out. The pulse bench, same chain with codes 9 9 9 8 and pedestal 6, with only slice 16 changed:
 
 | Corner | pulse_peak_room with the change | slice 16 as before |

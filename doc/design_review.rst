@@ -18,13 +18,13 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Serious
      - Anti-parallel LVT PMOS catch devices between the fold nodes (a native catch conducted at balance), cascoded tails in slices 16 and 5, native cascodes on the input drains.
      - transfer (gain_seg2 to gain_seg4, span, adc_window), slices (slice_residual), pulse (pulse_settle)
-     - Open. slice_residual 0.58 % at tt and 0.84 % at ff_hot (slice 2 of curve B), pulse_settle +20.8 LSB at tt and +31.0 LSB at ss_hot; gain_seg2 to gain_seg4 met at five corners (worst -2.06 %, segment 3 at ss_hot), span 1.504 V at tt, window at least 44.9 mV. The catch now has gain (F1, V1).
+     - Open. slice_residual 0.58 % at tt and 0.84 % at ff_hot (slice 2 of curve B), pulse_settle +20.7 LSB at tt and +31.3 LSB at ss_hot; gain_seg2 to gain_seg4 met at five corners (worst -2.07 %, segment 3 at ss_hot), span 1.496 V at tt, window at least 46.1 mV. The catch now has gain (F1, V1).
    * - R2
      - The break point is i_c plus the tail copy's error; with I_T/i_c up to 14.5, a 1 to 3 % short fold copy moves the knee 16 to 44 % early, which gain trim can't correct.
      - Serious
      - I_T/i_c at most 9; the fold copy taken from the tail's own master through cascoded mirrors, with a copy width per slice set at tt.
      - transfer (three knee energies per curve), slices (knee and clip current per slice), span, adc_window
-     - Knees at tt: 10.8, 53.0, 205.2 GeV (B) and 24.9, 46.3, 110.5 GeV (A); the highest knee of curve A moves to 113.2 GeV at ff_hot. Span met at tt; adc_window met at all five corners. The knee tolerance over corners is not yet held to a row.
+     - Knees at tt: 10.7, 53.0, 205.2 GeV (B) and 24.8, 46.3, 110.4 GeV (A); the highest knee of curve A moves to 113.2 GeV at ff_hot. Span met at tt; adc_window met at all five corners. The knee tolerance over corners is not yet held to a row.
    * - R3
      - The native constant-gm core has no proper operating point when hot: a diode-connected core device sits in triode at ff and tt 85 C, and a start-up circuit can't tell a dead core from a live one.
      - Serious
@@ -48,13 +48,13 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Serious
      - Wide tails for 0.15 V of headroom at INN = 0.35 V; NMOS pull-downs that keep the output stage alive when the input pair is cut off (the amplifier had a latched state with both outputs low).
      - transfer (input common mode 0.85, 0.9, 0.95 V), pulse (pulse_recover after a 1.5 times full-scale pulse)
-     - Open. The gain rows use the worst of the three input common modes. pulse_recover 35.4 ns at tt and 58.8 ns at ss_hot against 50 ns.
+     - Open. The gain rows use the worst of the three input common modes. pulse_recover 35.0 ns at tt and 58.9 ns at ss_hot against 50 ns.
    * - R7
      - The noise budget left out the current sources; they alone gave about 0.9 mV.
      - Serious
      - R_f = 10 kOhm with every slice, sink and pedestal current doubled.
      - noise (stretch row)
-     - Missed: 1530 uV at tt, 1699 uV at ff_hot against the 800 uV stretch goal (F5, V5).
+     - Missed: 1528 uV at tt, 1696 uV at ff_hot against the 800 uV stretch goal (F5, V5).
    * - Minor 1
      - The break-point formula carried a stray factor of one half.
      - Minor
@@ -66,7 +66,7 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Minor
      - Budgeted at 120 MHz; the ac bench measures at 0.1 GeV and at half the first break.
      - ac (bandwidth)
-     - Met: 43.8 MHz at tt, 31.9 MHz at ss_hot; near the first break 26.2 MHz at ss_hot (bandwidth_top).
+     - Met: 43.5 MHz at tt, 31.7 MHz at ss_hot; near the first break 25.7 MHz at ss_hot (bandwidth_top).
    * - Minor 3
      - The clamp currents add up to the same total on both curves, so the sinks need no RANGE switch.
      - Minor
@@ -84,13 +84,13 @@ The plan was reviewed twice: once before the first cut (R1 to R7 and the minor f
      - Serious
      - The input cascode gate follows the input common mode (F2), and slice 1 takes its input through an attenuator (V2). Project rows hold the four gain rows, the headroom figures and the bandwidth at ff_hot and 1.71 V.
      - transfer and ac at ff_hot, vdd 1.71 (gain_seg1..4_ff_hot_1v71, bandwidth_ff_hot_1v71)
-     - Held for the plan. Segments 1 to 4 met (-1.40, -1.77, -2.90, +2.69 %); headroom of slices 16, 5 and 2 open (-0.069, -0.044, -0.054 V); bandwidth met at 55.2 MHz.
+     - Held for the plan. Segments 1 to 4 met (-1.55, -1.77, -2.90, +2.69 %); headroom of slices 16, 5 and 2 open (-0.073, -0.044, -0.054 V); bandwidth met at 54.3 MHz.
    * - Case 2
      - The ADC window leaves no room for mismatch: the pedestal's sigma shifts the whole curve, so a 3 sigma part clips below 300 GeV while every row passes.
      - Serious
      - Pedestal-trim pins PTRIM3 to PTRIM0 steer current between the two sinks, 4.7 mV of output a step, and the trim search sets them at tt to centre the output. A regression over 30 mismatch samples of the chain at tt, run outside CI, put the span's spread mostly on the slices' clip currents, the small difference of two large mirrored currents, so the slices' tails and the fold sources of slices 16 and 5 were lengthened. A project row holds the window in each of 30 mismatch samples at tt, ss_cold and ff_hot, codes held.
      - window (adc_window_mismatch), trim (trim_codes)
-     - Held for the plan, and fixed: the least distance to the ADC's range over the 30 samples is 24.9 mV at tt, 24.6 mV at ss_cold and 25.8 mV at ff_hot (was -15.3 mV at tt before the pedestal trim).
+     - Held for the plan, and fixed: the least distance to the ADC's range over the 30 samples is 25.6 mV at tt, 24.8 mV at ss_cold and 26.5 mV at ff_hot (was -15.3 mV at tt before the pedestal trim).
    * - Case 3
      - A start-up measurement that takes the transient's own final value passes a chip whose core never starts.
      - Serious
@@ -124,31 +124,31 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - A small native catch per fold node, driven from below its threshold to well above it by a comparator against a tap of a replica of the output cascode, so that it turns on just after the cascode cuts off.
      - transfer (gain rows), slices (slice_residual, catch current), pulse (fold_drop)
-     - Segment 1 met at five corners (-0.66 % at ff_hot), segment 4 -1.36 % at ss_hot and +2.69 % at ff_hot on 1.71 V. The catch now has gain: a comparator per fold node against a tap of the replica string drives a small native catch, which carries 7e-6 % of the signal current at 0.1 GeV at ff_hot. slice_residual open at 0.84 % (slice 2, ff_hot); fold_drop open at 0.344 to 0.359 V.
+     - Segment 1 met at five corners (-0.82 % at ff_hot), segment 4 -1.36 % at ss_hot and +2.69 % at ff_hot on 1.71 V. The catch now has gain: a comparator per fold node against a tap of the replica string drives a small native catch, which carries 7e-6 % of the signal current at 0.1 GeV at ff_hot. slice_residual open at 0.84 % (slice 2, ff_hot); fold_drop open at 0.344 to 0.359 V (missed at ss_cold and ff_hot).
    * - F2
      - The input cascode gate follows VDD: at ff, 85 C, 1.71 V and input common mode 0.95 V slice 16's input devices sit in triode and segment 1 read -27 %.
      - Serious
      - The gate follows the input common mode, sensed by unit-resistor strings from INP and INN, through a native follower and a matched native diode.
      - transfer at ff_hot and 1.71 V (gain_seg1..4_ff_hot_1v71), headroom
-     - Segment 1 at ff_hot and 1.71 V reads -1.40 % (was -27 %). headroom_16 open: -0.032 V at ss_hot, -0.069 V at ff_hot and 1.71 V.
+     - Segment 1 at ff_hot and 1.71 V reads -1.55 % (was -27 %). headroom_16 open: -0.032 V at ss_hot, -0.073 V at ff_hot and 1.71 V.
    * - F3
      - The summing amplifier slews on a 300 GeV pulse: the pair switches fully for about 10 ns and the output slews at 95 mV/ns per side, then rings.
      - Serious
      - A class-AB output stage and a degenerated LVT pair with about 0.3 V of overdrive, which stays linear on a full-scale 1 ns step.
      - pulse (pulse_settle, pulse_recover), loop (stability_dm), benches/block/kc_sumamp_tran.sp
-     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench and does not slew in the chain (its degeneration node moves at most 0.105 V of the 0.42 V that would switch it, in the pulse bench at ss_hot run outside CI before the slices' mirrors were lengthened); stability_dm at least 57.5 deg. pulse_settle and pulse_recover open (+31.0 LSB and 58.8 ns at ss_hot), set by the slices' recovery.
+     - The pair stays linear on a full-scale 1 ns step at every corner in the block bench and does not slew in the chain (its degeneration node moves at most 0.105 V of the 0.42 V that would switch it, in the pulse bench at ss_hot run outside CI before the slices' mirrors were lengthened); stability_dm at least 57.5 deg. pulse_settle and pulse_recover open (+31.3 LSB and 58.9 ns at ss_hot), set by the slices' recovery.
    * - F4
      - Clipped fold nodes recover on i_c alone, 23 mV/ns, and the cascode-gate line with a 20 to 25 ns time constant.
      - Serious
      - Three times the current in the cascode-gate diode; a restore path for the fold nodes is not built yet.
      - pulse (pulse_settle, pulse_recover)
-     - Open: the catch with gain holds a clipped fold node 0.2 V down instead of 0.35 V, but it still recharges on i_c; pulse_settle +20.8 LSB at tt, +31.0 LSB at ss_hot.
+     - Open: the catch with gain holds a clipped fold node 0.2 V down instead of 0.35 V, but it still recharges on i_c; pulse_settle +20.7 LSB at tt, +31.3 LSB at ss_hot.
    * - F5
      - Noise is mostly the current sources: 1452 uV at tt, 80 % from tails, fold sources and sinks.
      - Stretch
      - None yet: the slices and sinks are not degenerated.
      - noise (stretch row)
-     - Missed: 1530 uV at tt, 1699 uV at ff_hot.
+     - Missed: 1528 uV at tt, 1696 uV at ff_hot.
    * - F6
      - Duplicate instance names in kc_slice (input devices and trim inverters).
      - Minor
@@ -202,7 +202,7 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Serious
      - One window sum with gain and knee drift at 1.5 % each after the tt trim, pedestal 10 mV after its trim; the pedestal trim centres the output at tt.
      - transfer (adc_window), window (adc_window_mismatch)
-     - adc_window met at five corners (44.9 mV at ff_cold) and adc_window_mismatch in 30 samples at tt, ss_cold and ff_hot (24.6 mV at ss_cold); the segment error over corners reaches 2.1 % (segment 3, ss_hot), over the 1.5 % aimed at.
+     - adc_window met at five corners (46.1 mV at ff_hot) and adc_window_mismatch in 30 samples at tt, ss_cold and ff_hot (24.8 mV at ss_cold); the segment error over corners reaches 2.1 % (segment 3, ss_hot), over the 1.5 % aimed at.
    * - V4
      - A class-AB output stage alone does not stop the slewing: a Miller first stage at gm/I of 11 slews at 0.14 V/ns at ss_cold.
      - Serious
@@ -214,13 +214,13 @@ The landed first cut was read as netlists and run at single corners, and the rev
      - Stretch
      - Smaller tails in slices 2 and 1 and a fold-source stack with room for a resistor; not built yet.
      - noise (stretch row)
-     - Missed: 1530 uV at tt.
+     - Missed: 1528 uV at tt.
    * - Pulse peak
      - A 300 GeV pulse peaked at +1.03 V at tt: until a clipped fold node fell 0.35 V, its catch stayed off.
      - Serious
      - A comparator per fold node drives the catch.
      - pulse (pulse_peak_room)
-     - Open: -81 mV at tt.
+     - Open: -77 mV at tt, -167 mV at ff_cold.
    * - Segment 1 top
      - Slice 16's starved cascode near its break gave 22.9 MHz at ss_hot.
      - Serious

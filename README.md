@@ -30,26 +30,26 @@ INN --->|  native pairs, R_deg, fold and catch,   |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout yet), run by the clean-clone `.ci/run` of 2026-12-21 (`signoff run signoff/klocompander.toml`), with the trim codes that the search found at tt (16: 9, 5: 9, 2: 9, 1: 8, pedestal: 6) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples. Rows marked open stand in signoff/pending.
+Every figure below comes from the schematic netlists (no layout yet), run by the clean-clone `.ci/run` of 2026-12-21 (`signoff run signoff/klocompander.toml`), with the trim codes that the search found at tt (16: 8, 5: 9, 2: 9, 1: 8, pedestal: 6) held at every corner. "Worst" is the worst corner of tt, ss_cold, ss_hot, ff_cold and ff_hot, or of the 30 mismatch samples. Rows marked open stand in signoff/pending.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| gain_seg1 (24 units) | +-4 % | +0.45 % | -0.66 % ff_hot | met |
-| gain_seg2 (8 units) | +-4 % | -0.39 % | -1.04 % ss_hot | met |
-| gain_seg3 (3 units) | +-4 % | +0.36 % | -2.06 % ss_hot | met |
-| gain_seg4 (1 unit) | +-4 % | +0.41 % | -1.36 % ss_hot | met |
-| span | 1.47 to 1.53 V, tt | 1.504 V | | met |
-| adc_window (read from slow ramps) | at least 0 mV | 47.7 mV | 44.9 mV ff_cold | met on slow ramps; on a shaped 300 GeV pulse the output's peak passes +0.8 V at every corner, failing (pulse_peak_room) |
+| gain_seg1 (24 units) | +-4 % | +0.18 % | -0.82 % ff_hot | met |
+| gain_seg2 (8 units) | +-4 % | -0.37 % | -1.04 % ss_hot | met |
+| gain_seg3 (3 units) | +-4 % | +0.36 % | -2.07 % ss_hot | met |
+| gain_seg4 (1 unit) | +-4 % | +0.42 % | -1.36 % ss_hot | met |
+| span | 1.47 to 1.53 V, tt | 1.496 V | | met |
+| adc_window (read from slow ramps) | at least 0 mV | 47.7 mV | 46.1 mV ff_hot | met on slow ramps; on a shaped 300 GeV pulse the output's peak passes +0.8 V at tt, ff_cold and ff_hot, failing (pulse_peak_room) |
 | output_cm | 0.85 to 0.95 V | 0.901 V | 0.924 V ff_hot | met |
-| bandwidth (read at 0.1 GeV and at half the first break) | at least 25 MHz | 43.8 MHz | 31.9 MHz ss_hot | met; near the first break see bandwidth_top |
+| bandwidth (read at 0.1 GeV and at half the first break) | at least 25 MHz | 43.5 MHz | 31.7 MHz ss_hot | met; near the first break see bandwidth_top |
 | pedestal, 30 samples, before trim | -0.80 to -0.70 V, tt | | -0.766 to -0.723 V | met |
-| power | at most 6 mW, tt | 4.27 mW | | met |
+| power | at most 6 mW, tt | 4.28 mW | | met |
 | stability_dm | at least 45 deg | 65.5 deg | 57.5 deg ff_hot | met |
 | stability_cm | at least 45 deg | 67.5 deg | 61.7 deg ff_cold | met |
 | stability_ref | at least 45 deg | 60.9 deg | 59.6 deg ss_hot | met |
-| startup | at most 20 us | 10.7 us | 13.7 us ss_cold | met |
+| startup | at most 20 us | 10.8 us | 13.7 us ss_cold | met |
 | resolution_a, resolution_b, model_agreement | | | | open: no model yet |
-| noise (stretch) | at most 800 uV | 1530 uV | 1699 uV ff_hot | missed, stretch |
+| noise (stretch) | at most 800 uV | 1528 uV | 1696 uV ff_hot | missed, stretch |
 
 A segment's gain is the slope of a straight line fitted over the middle 60 % of the segment, between its nominal knees. Segment 4 of curve B carries slice 2's soft clip for tens of GeV past its knee, so a chord from the knee to 300 GeV reads a higher gain than the fit; use the same window to repeat the figure.
 
@@ -58,26 +58,26 @@ Rows of the project's own:
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
 | trim_codes (held codes that differ from the search, of five) | 0 | 0 | | met |
-| adc_window_mismatch (30 samples at tt, ss_cold, ff_hot) | at least 0 mV | 24.9 mV | 24.6 mV ss_cold (25.8 ff_hot) | met |
+| adc_window_mismatch (30 samples at tt, ss_cold, ff_hot) | at least 0 mV | 25.6 mV | 24.8 mV ss_cold (26.5 ff_hot) | met |
 | catch_leakage (catch current at 0.1 GeV, share of the signal current) | at most 0.1 % | 4e-9 % | 7e-6 % ff_hot | met |
 | summing_cm | 0.8 to 1.0 V | 0.908 V | 0.936 V ff_hot | met |
 | bandwidth_top (9 GeV on curve B, 21 GeV on curve A) | at least 25 MHz | 36.2 MHz | 25.7 MHz ss_hot | met |
 | headroom_16, headroom_5, headroom_2 (V_DS - V_DSAT up to the knee) | at least 0.05 V | -0.017, 0.008, 0.067 V | -0.032, -0.006, -0.010 V ss_hot | open |
 | headroom_1 (to 300 GeV) | at least 0.05 V | 0.069 V | 0.056 V ss_cold | met |
-| fold_drop (fold node on a 300 GeV pulse) | at most 0.35 V | 0.345 V | 0.359 V ff_hot | open |
-| pulse_settle | +-1 LSB | +20.8 LSB | +31.0 LSB ss_hot | open |
-| pulse_recover | at most 50 ns | 35.4 ns | 58.8 ns ss_hot | open |
-| pulse_peak_room (+0.8 V less the output's peak on a 300 GeV pulse) | at least 0 mV | -111 mV | -190 mV ff_cold | open |
+| fold_drop (fold node on a 300 GeV pulse) | at most 0.35 V | 0.349 V | 0.359 V ss_cold | open |
+| pulse_settle | +-1 LSB | +20.7 LSB | +31.3 LSB ss_hot | open |
+| pulse_recover | at most 50 ns | 35.0 ns | 58.9 ns ss_hot | open |
+| pulse_peak_room (+0.8 V less the output's peak on a 300 GeV pulse) | at least 0 mV | -77 mV | -167 mV ff_cold | open |
 | slice_residual | +-0.3 % | 0.58 % | 0.84 % ff_hot | open |
-| gain_seg1..4 at ff, 85 C, 1.71 V | +-4 % | | -1.40, -1.77, -2.90, +2.69 % | met |
-| headroom_16, _5, _2, _1 at ff, 85 C, 1.71 V | at least 0.05 V | | -0.069, -0.044, -0.054, 0.079 V | open but slice 1 |
-| bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 55.2 MHz | met |
+| gain_seg1..4 at ff, 85 C, 1.71 V | +-4 % | | -1.55, -1.77, -2.90, +2.69 % | met |
+| headroom_16, _5, _2, _1 at ff, 85 C, 1.71 V | at least 0.05 V | | -0.073, -0.044, -0.054, 0.079 V | open but slice 1 |
+| bandwidth at ff, 85 C, 1.71 V | at least 25 MHz | | 54.3 MHz | met |
 
-The pulse rows use one sin^2 pulse over 20 ns, peaking 10 ns after it starts; pulse_settle follows it with a 1 GeV pulse 25 ns later. A 300 GeV pulse peaks at +0.911 V on curve A and +0.788 V on curve B at tt, against +0.752 and +0.745 V on a slow ramp, because a slice that the pulse takes past its break clips only once its fold node has fallen to its catch's threshold. On a 30 GeV pulse the peak reads 19 LSB over the slow-ramp transfer on curve B at tt.
+The pulse rows use one sin^2 pulse over 20 ns, peaking 10 ns after it starts; pulse_settle follows it with a 1 GeV pulse 25 ns later. A 300 GeV pulse peaks at +0.877 V on curve A and +0.763 V on curve B at tt, against +0.756 and +0.745 V on a slow ramp, because a slice that the pulse takes past its break clips only once its fold node has fallen to its catch's threshold. On a 30 GeV pulse the peak reads 21 LSB over the slow-ramp transfer on curve B at tt.
 
 doc/corners.md gives each block's shortest bench at the crossed corners (slow silicon on 1.89 V, fast silicon on 1.71 V, transistors against the opposite passives), run outside CI by `make crossed`.
 
-The same run's knees at tt lie at 10.8, 53.0 and 205.2 GeV on curve B and at 24.9, 46.3 and 110.5 GeV on curve A.
+The same run's knees at tt lie at 10.7, 53.0 and 205.2 GeV on curve B and at 24.8, 46.3 and 110.4 GeV on curve A.
 
 ![Transfer curves at tt](doc/transfer.png)
 

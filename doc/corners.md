@@ -23,16 +23,16 @@ benches/crossed.toml includes the project's sign-off configuration and adds the 
 
 ## Results
 
-Schematic netlists with slice 16's lighter fold node and the held codes 8 9 9 8 (pedestal 7), run on 2026-12-21 by the command above on 8 cores, in 25 minutes. The run also repeats the project's rows at 1.71 V at every crossed corner; the table gives the corners themselves.
+Schematic netlists with slice 16's lighter fold node and wider comparator tail, and the held codes 8 9 9 8 (pedestal 6), run on 2026-12-21 by the command above on 8 cores, in 27 minutes. The run also repeats the project's rows at 1.71 V at every crossed corner; the table gives the corners themselves.
 
 | row | limit | worst crossed corner | status |
 |---|---|---|---|
 | gain_seg1 | +-4 % | -1.55 % ff_hot_1v71 | met |
 | gain_seg2 | +-4 % | -1.77 % ff_hot_1v71 | met |
-| gain_seg3 | +-4 % | -2.91 % ff_hot_1v71, -2.82 % ss_hot_rclow | met |
+| gain_seg3 | +-4 % | -2.90 % ff_hot_1v71, -2.81 % ss_hot_rclow | met |
 | gain_seg4 | +-4 % | +2.69 % ff_hot_1v71, -2.31 % ss_hot_rclow | met |
-| span | 1.47 to 1.53 V | 1.481 to 1.517 V | met |
-| adc_window | at least 0 mV | 40.3 mV ff_hot_rchigh | met |
+| span | 1.47 to 1.53 V | 1.481 to 1.518 V | met |
+| adc_window | at least 0 mV | 35.5 mV ff_hot_rchigh | met |
 | output_cm | 0.85 to 0.95 V | 0.929 V ff_hot_rchigh | met |
 | summing_cm | 0.8 to 1.0 V | 0.940 V ff_hot_rchigh | met |
 | bandwidth | at least 25 MHz | 31.8 MHz ff_hot_rchigh | met |

@@ -74,7 +74,7 @@ Each failure met while the circuits were designed, with its cause and the fix no
 With slice 16 as before and the trim search run again (codes 8 9 9 8, pedestal 7), bandwidth_top read 23.6 MHz at ss_hot.
 
 Scratch decks of the ac and pulse benches at those codes then took the two parts apart. 60 fF of ideal capacitance taken off each of slice 16's fold nodes raised the bandwidth to 24.8 MHz and the peak room at every corner (tt from -94.6 to -74.7 mV, ss_hot from -13.7 to -0.5 mV), and the two-finger fold cascodes alone did the same (24.3 MHz, -84.3 mV at tt). Narrower input cascodes alone lowered the room: 2 x 100 um read -108.0 mV at tt and -12.6 mV at ss_cold, 3 x 80 um -100.4 and -5.4 mV. A lighter fold node helps the peak; the narrower input cascodes cost it through a large-signal effect that was not isolated.
-2. Kept: slice 16's fold cascodes in two fingers sharing their drain, its output cascode units drawn in pairs that share a source strip on the fold node (kshare 0.5, half of each unit's source junction), and its input cascodes at 3 x 80 um. bandwidth_top read 25.7 MHz at ss_hot (ac bench at five corners), 24.9 MHz without the narrower input cascodes, and pulse_peak_room -81.3 mV at tt, +4.4 at ss_cold, -2.1 at ss_hot, -168.7 at ff_cold and -94.4 at ff_hot (pulse bench). The lighter node fell further on a 300 GeV pulse, though: fold_drop of slice 16 read 0.355 V at tt and 0.354 V at ff_cold against 0.343 and 0.341 V, losing that row at two corners where it held. Slice 16's comparator tail was therefore widened from 24 to 31 um (about 20 uA at tt): 0.349 and 0.345 V. A tail of 36 um gave 0.346 and 0.341 V but took the peak room at ss_cold to -1.6 mV, and 28 um left 0.352 V at tt. Output cascodes of L = 0.35 um in place of the narrower input cascodes gave 25.1 MHz, and sharing the drain strips as well as the sources lowered the bandwidth to 24.7 MHz for a reason not isolated; neither was kept.
+2. Kept: slice 16's fold cascodes in two fingers sharing their drain, its output cascode units drawn in pairs that share a source strip on the fold node (kshare 0.5, half of each unit's source junction), and its input cascodes at 3 x 80 um. bandwidth_top read 25.7 MHz at ss_hot (ac bench at five corners), 24.9 MHz without the narrower input cascodes, and pulse_peak_room -81.3 mV at tt, +4.4 at ss_cold, -2.1 at ss_hot, -168.7 at ff_cold and -94.4 at ff_hot (pulse bench). The lighter node fell further on a 300 GeV pulse, though: fold_drop of slice 16 read 0.355 V at tt and 0.354 V at ff_cold against 0.343 and 0.341 V, losing that row at two corners where it held. Slice 16's comparator tail was therefore widened from 24 to 31 um (about 20 uA at tt): 0.349 and 0.345 V. In scratch decks of the pulse bench at pedestal 7, a tail of 36 um gave 0.346 and 0.341 V but took the peak room at ss_cold to -1.6 mV, and 28 um left 0.352 V at tt. Output cascodes of L = 0.35 um in place of the narrower input cascodes gave 25.1 MHz, and sharing the drain strips as well as the sources lowered the bandwidth to 24.7 MHz for a reason not isolated; neither was kept.
 
 The clean-clone .ci/run of 2026-12-21 with all of it (trim codes 8 9 9 8, pedestal 6) reads bandwidth_top 25.7 MHz at ss_hot and 36.2 MHz at tt, and pulse_peak_room -76.6 mV at tt, +5.4 at ss_cold, +3.3 at ss_hot, -166.9 at ff_cold and -90.5 at ff_hot, each above its figure with slice 16 as before (about 5 mV of that is the pedestal code, which the trim search moved from 7 to 6). headroom_16 moved from -0.030 to -0.032 V at ss_hot, where the input cascode limits, and from -0.075 to -0.073 V at ff_hot on 1.71 V; fold_drop reads 0.349 V at tt and 0.345 V at ff_cold, and 0.359 V (slice 5, ss_cold) and 0.357 V (slice 16, ff_hot) where it was already missed.
 
@@ -182,7 +182,7 @@ Each row below is missed on the schematic and listed in signoff/pending. The att
 1. Native catch with its gate one native V_GS above a replica of the output cascode (previous landing, sign-off): 0.41 to 0.45 V.
 2. Tails and fold sources of slices 16 and 5 lengthened (sign-off): 0.402 V at ff_hot to 0.446 V at ss_cold.
 3. Catch gate VK raised by 0.14 V in slices 16 and 5 (pulse bench): fold_drop 0.321 V at tt and 0.322 V at ss_hot, and curve B settles at tt (-1.8 LSB), but at ff_hot the catch conducts inside the linear range and slice 16's gain on curve B fell 8.3 % (slices bench). A raise of 0.074 V already leaks 0.67 % of the signal at ff_hot. The catch's threshold and the output cascode's cut-off drift apart over corners, so a catch driven from its own terminals cannot be both quiet and stiff.
-4. Catch with gain (pulse bench): 0.343 V at tt and 0.344 V at ss_hot (slice 5); in the clean-clone .ci/run of 2026-12-21, 0.344 to 0.347 V at tt, ss_hot and ff_cold but 0.359 V at ss_cold (slice 5) and ff_hot (slice 16), so the row stays open. The fold node holds at VRT, and the rest is the comparator's delay of about 1 ns on the edge. Slice 16's lighter fold node (bandwidth near the first break) fell further, and its comparator tail was widened to about 20 uA to keep the row at tt and ff_cold: 0.349 and 0.345 V, 0.359 V at ss_cold (slice 5) and 0.357 V at ff_hot (slice 16) in the clean-clone .ci/run of 2026-12-21.
+4. Catch with gain (pulse bench): 0.343 V at tt and 0.344 V at ss_hot (slice 5); in the clean-clone .ci/run of 2026-12-21, 0.344 to 0.347 V at tt, ss_hot and ff_cold but 0.359 V at ss_cold (slice 5) and ff_hot (slice 16), so the row stays open. The fold node holds at VRT, and the rest is the comparator's delay of about 1 ns on the edge. Slice 16's lighter fold node fell further, and its comparator tail was widened to about 20 uA to keep the row at tt and ff_cold; the note on the bandwidth near the first break (attempt 2) gives the figures.
 
 **headroom_16 and headroom_5** (limit 0.05 V, also at ff_hot on 1.71 V).
 1. Native input cascodes' gate referred to the input common mode (previous landing, sign-off): -0.027 V (slice 16, ss_hot) and 0.004 V (slice 5, ss_cold); -0.068 and -0.032 V at ff_hot on 1.71 V.
@@ -215,7 +215,7 @@ The native V_GS is smallest at ff_hot and the PMOS V_SG largest at ss_cold, so n
 The slices' output currents in that deck show why. Below its break a slice's falling side turns down only as fast as its fold node discharges, so slices 2 and 1 lag the static transfer on the rising edge. At tt on curve A, 4 ns into the pulse (103 GeV), slice 2 delivers 5.7 uA against 26.5 uA static, and at the input's peak slice 1 delivers 20.3 uA against 39.0 uA. Past the peak the clipped slices over-deliver: 2 ns after it, slice 16 gives +5 uA, slice 5 gives +20 uA and slice 2 gives +20 uA over their clip levels of 52.0, 30.1 and 29.3 uA, and by the output's peak slice 2's fold node has fallen only 0.17 V of the 0.33 V that its catch needs. Because the output cascodes alone hold 133 fF, a smaller fold node removes the lag sooner than it brings in the catch, and the lag had been hiding part of the over-delivery. The fold sources of slices 2 and 1 move by less than 1 uA over the pulse, so they are no lever either. The switches were left at 23 and 21 um. The peak has to come down through the over-delivery of the clipped slices, which a faster catch would cut. Once the catch engages sooner, a smaller fold node in slice 2 is worth trying again.
 3. Catch with gain, VRT 4 units down RK, comparator tails of about 8 uA (scratch deck of the chain at tt): curve B +0.707 V, curve A +0.844 V, but the static output at 300 GeV fell from 0.755 to 0.72 V, because the clipped cascode still carries a few percent of i_c at VRT. With VRT 5 and 6 units down, curve A peaked at 0.900 and 0.945 V.
 4. VRT 5 units down with tails twice as large: curve A 0.888 V. A pair of 0.5/2 um or 1/1 um, which slows the comparator, gave 0.944 and 0.909 V. Slice 2's VRT moved up to about 0.14 V (kks 0.6) lowered the curve A peak by only 7 mV and the static output at 300 GeV by 40 mV, so it was dropped.
-5. Kept (pulse bench): -88 mV at tt (curve A +0.888 V, 93 LSB over the static transfer; curve B +0.759 V, 12 LSB over it) and -8 mV at ss_hot. A change to slice 16 for its bandwidth (bandwidth near the first break, above, attempt 1) took the peak room to -111 mV at tt, through its narrower input cascodes; with it taken out, the pulse bench read -94.6 mV at tt (curve A +0.895 V), and with slice 16's lighter fold node (attempt 2 there) the clean-clone .ci/run of 2026-12-21 reads -76.6 mV at tt (curve A +0.877 V), +5.4 mV at ss_cold, +3.3 mV at ss_hot, -166.9 mV at ff_cold and -90.5 mV at ff_hot. On curve A, slice 2 breaks halfway up the edge, and its deficit of about 25 uA discharges 1.1 pF of fold node by 0.18 V before its catch conducts, so a narrower fold switch in slice 2 (attempt 1), which failed alone, is the next step with this catch.
+5. Kept (pulse bench): -88 mV at tt (curve A +0.888 V, 93 LSB over the static transfer; curve B +0.759 V, 12 LSB over it) and -8 mV at ss_hot. A change to slice 16 for its bandwidth (bandwidth near the first break, above, attempt 1) took the peak room to -111 mV at tt, through its narrower input cascodes; with it taken out, the pulse bench read -94.6 mV at tt (curve A +0.895 V); slice 16's lighter fold node then raised the room at every corner, and the note on the bandwidth near the first break (attempt 2) gives the figures. On curve A, slice 2 breaks halfway up the edge, and its deficit of about 25 uA discharges 1.1 pF of fold node by 0.18 V before its catch conducts, so a narrower fold switch in slice 2 (attempt 1), which failed alone, is the next step with this catch.
 
 **First-stage slew of the summing amplifier** (0.25 V/ns per side aimed at, block bench benches/block/kc_sumamp_tran.sp with the corner's models).
 1. Slew catches 2/1 to 20/1 um: -0.222/+0.250 V/ns at ss_cold and -0.218/+0.253 V/ns at ss_hot (falling/rising); the pair's off side keeps 5 % of the tail.
